@@ -8,7 +8,7 @@ COSIM := build/cosim/test_sequencer_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl ekv neuron corners mc test check clean
+.PHONY: all netlist symbols rtl ekv neuron corners mc test check clean
 
 all: netlist rtl
 
@@ -16,17 +16,26 @@ all: netlist rtl
 # xschem needs a .xschem folder in HOME, and undo in memory when several run at once.
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
+build/netlist/%.spice: cells/%.sch xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
+# Symbols are written by xschem's own make_sym.awk from each schematic's pins
+symbols:
+	for cell in $(CELLS); do awk -f $$(dirname $$(dirname $$(which xschem)))/share/xschem/make_sym.awk 150 cells/$$cell.sch || exit 1; done
+
 # Test sequencer for d_cosim
 rtl: $(COSIM)
 
+# vlnggen writes the library and its _obj_dir into the current folder and names
+# them after the first .v file. It exits 0 even when Verilator fails, so the old
+# library is removed first and the new one checked for.
 $(COSIM): rtl/test_sequencer.sv rtl/test_sequencer_cosim.v
+	@rm -rf $@ $(@D)/test_sequencer_cosim_obj_dir
 	@mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen $(abspath rtl/test_sequencer.sv) $(abspath rtl/test_sequencer_cosim.v)
+	cd $(@D) && ngspice -n vlnggen -- --top-module test_sequencer_cosim $(abspath rtl/test_sequencer.sv) $(abspath rtl/test_sequencer_cosim.v)
+	@test -f $@ || { echo "vlnggen built no $@"; exit 1; }
 
 # EKV parameters and leak OTA bounds
 ekv:

@@ -1,0 +1,49 @@
+* leak: membrane decay after a 50 mV step of E_leak, neuron at rest
+.include netlist/lif_neuron.spice
+.include benches/references.spice
+
+vdd vdd 0 {vdd}
+xreferences 0 iref v_thr v_reset bench_references
+xload 0 spike bench_spike_load
+
+* E_leak steps 0.875 -> 0.925 -> 0.875 V with 10 ns edges through 1 kOhm
+veleak eleak_source 0 pwl(0 0.875 5u 0.875 5.01u 0.925 15u 0.925 15.01u 0.875)
+releak eleak_source e_leak 1k
+
+* no input: iin idles near 0.9 V, so it sees only 1 GOhm
+rinput iin 0 1G
+rtest test_en 0 1k
+
+xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
+
+.control
+set num_threads=1
+save v(xneuron.vmem) v(spike)
+tran 5n 25u
+
+meas tran rest_low avg v(xneuron.vmem) from=4u to=5u
+meas tran rest_high avg v(xneuron.vmem) from=14u to=15u
+meas tran rest_end avg v(xneuron.vmem) from=24u to=25u
+meas tran spike_peak max v(spike) from=1u to=25u
+
+* operating point check: xhigh_po can settle at a false point
+if (abs(rest_low - 0.875) > 0.05) | (abs(rest_high - 0.925) > 0.05) | (spike_peak > 0.8)
+  echo "leak: no proper rest, vmem $&rest_low $&rest_high V, spike peak $&spike_peak V"
+  quit 1
+end
+
+* tau from the 20% and 80% points of each settling, ln(4) apart
+let rise_20 = rest_low + 0.2 * (rest_high - rest_low)
+let rise_80 = rest_low + 0.8 * (rest_high - rest_low)
+let fall_20 = rest_high - 0.2 * (rest_high - rest_end)
+let fall_80 = rest_high - 0.8 * (rest_high - rest_end)
+meas tran t_rise_20 when v(xneuron.vmem)=$&rise_20 rise=1 from=5u
+meas tran t_rise_80 when v(xneuron.vmem)=$&rise_80 rise=1 from=5u
+meas tran t_fall_20 when v(xneuron.vmem)=$&fall_20 fall=1 from=15u
+meas tran t_fall_80 when v(xneuron.vmem)=$&fall_80 fall=1 from=15u
+let tau_rise = (t_rise_80 - t_rise_20) / ln(4) * 1e6
+let tau_fall = (t_fall_80 - t_fall_20) / ln(4) * 1e6
+echo "tau_us = $&tau_rise"
+echo "tau_us = $&tau_fall"
+.endc
+.end

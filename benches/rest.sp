@@ -1,0 +1,34 @@
+* rest: resting offset, V_rest minus E_leak, with no input
+.include netlist/lif_neuron.spice
+.include benches/references.spice
+
+vdd vdd 0 {vdd}
+xreferences 0 iref v_thr v_reset bench_references
+xload 0 spike bench_spike_load
+
+veleak eleak_source 0 0.9
+releak eleak_source e_leak 1k
+
+* no input: iin idles near 0.9 V, so it sees only 1 GOhm
+rinput iin 0 1G
+rtest test_en 0 1k
+
+xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
+
+.control
+set num_threads=1
+save v(xneuron.vmem) v(e_leak) v(spike)
+
+* settle from the operating point for three time constants
+tran 10n 3u
+meas tran spike_peak max v(spike)
+if spike_peak > 0.8
+  echo "rest: the neuron fired with no input"
+  quit 1
+end
+meas tran rest_level avg v(xneuron.vmem) from=2u to=3u
+meas tran eleak_level avg v(e_leak) from=2u to=3u
+let offset = (rest_level - eleak_level) * 1e3
+echo "offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,70 @@
+* ripple: resting potential against 100 mV of supply ripple, 10 kHz to 10 MHz
+.include netlist/lif_neuron.spice
+.include benches/references.spice
+
+* supply: DC until 5 us, then a 100 mV peak sine
+.param ripple_frequency=10e3
+vdd vdd 0 dc {vdd} ac 0 sin({vdd} 0.1 {ripple_frequency} 5u)
+xreferences 0 iref v_thr v_reset bench_references
+xload 0 spike bench_spike_load
+
+veleak eleak_source 0 0.9
+releak eleak_source e_leak 1k
+
+* no input: iin follows VDD, so it sees only 1 GOhm
+rinput iin 0 1G
+rtest test_en 0 1k
+
+xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
+
+* admittance probe on vmem, used only in the AC runs
+iprobe 0 xneuron.vmem dc 0 ac 0
+
+.control
+set num_threads=1
+save v(xneuron.vmem) v(spike)
+
+* vmem to VDD coupling at 10 MHz, where the leak loop no longer acts.
+* c_par is Im(H * Y) / w, with H = vmem/vdd open and Y the admittance seen at vmem.
+op
+meas op rest_op find v(xneuron.vmem)
+if abs(rest_op - 0.9) > 0.05
+  echo "ripple: no proper rest, vmem $&rest_op V"
+  quit 1
+end
+alter @vdd[acmag] = 1
+ac lin 1 10meg 10meg
+let transfer_re = real(v(xneuron.vmem))
+let transfer_im = imag(v(xneuron.vmem))
+set transfer_re = "$&transfer_re"
+set transfer_im = "$&transfer_im"
+alter @vdd[acmag] = 0
+alter @iprobe[acmag] = 1
+ac lin 1 10meg 10meg
+let admittance = 1 / v(xneuron.vmem)
+let transfer = $transfer_re + j($transfer_im)
+let c_par = imag(transfer * admittance) / (2 * pi * 10e6) * 1e15
+echo "c_par_ff = $&c_par"
+
+* one run a frequency, each long enough for three periods or 10 us
+set frequencies = ( 10e3 100e3 1e6 10e6 )
+set steps = ( 0.5u 50n 10n 2n )
+set stops = ( 305u 55u 25u 15u )
+foreach k 1 2 3 4
+  alterparam ripple_frequency=$frequencies[$k]
+  reset
+  tran $steps[$k] $stops[$k] 0 $steps[$k]
+  meas tran rest_$k avg v(xneuron.vmem) from=3u to=5u
+  meas tran high_$k max v(xneuron.vmem) from=5u to=$stops[$k]
+  meas tran low_$k min v(xneuron.vmem) from=5u to=$stops[$k]
+  meas tran spike_$k max v(spike) from=1u to=$stops[$k]
+  if spike_$k > 0.8
+    echo "ripple: the neuron fired at $frequencies[$k] Hz"
+    quit 1
+  end
+  let deviation = (high_$k - low_$k) / 2 + abs((high_$k + low_$k) / 2 - rest_$k)
+  let rejection = 20 * log10(0.1 / deviation)
+  echo "rejection_db = $&rejection"
+end
+.endc
+.end
