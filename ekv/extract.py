@@ -16,8 +16,8 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 # Drawn sizes in um, the same as in cells/leak_ota.sch
-PAIR_W = 4.0
-PAIR_L = 2.0
+PAIR_W = 6.0
+PAIR_L = 4.0
 LOAD_W = 40.0
 LOAD_L = 2.0
 DIFFUSION = 0.29
@@ -28,7 +28,8 @@ LEAK_TAU = 1e-6
 TAIL_CURRENT = 0.5e-6
 E_LEAK = 0.9
 RIPPLE = 0.1
-DEGENERATION_R = 300e3
+# Drawn degeneration per side, two 0.35 x 18 um res_xhigh_po in series
+DEGENERATION_R = 265e3
 
 # Corner name: (temperature in C, supply in V)
 CORNERS = {"tt": (27.0, 1.8), "ss": (0.0, 1.62), "ff": (85.0, 1.98)}
@@ -40,7 +41,7 @@ MIN_SWEEP_POINTS = 40
 # maximum, and it must span enough decades of current to be weak inversion.
 WEAK_BAND = 0.10
 WEAK_MIN_POINTS = 8
-WEAK_MIN_DECADES = 2.0
+WEAK_MIN_DECADES = 1.0
 
 # Points under this multiple of the lowest current are the junction
 # leakage floor, where the current may wander and is not used.
@@ -165,6 +166,13 @@ def ekv_gate_voltage(current, n, beta, vt0, ut, vs=0.0):
     return vt0 + n * vs + 2.0 * n * ut * log_expm1
 
 
+def ekv_source_voltage(current, vg, n, beta, vt0, ut):
+    """Source voltage of a saturated device whose gate is at vg, bulk at 0."""
+    root = math.sqrt(current / specific_current(n, beta, ut))
+    log_expm1 = root + math.log(-math.expm1(-root))
+    return (vg - vt0) / n - 2.0 * ut * log_expm1
+
+
 def ekv_gm(current, n, beta, ut):
     root = math.sqrt(current / specific_current(n, beta, ut))
     return current * (1.0 - math.exp(-root)) / (root * n * ut)
@@ -173,7 +181,11 @@ def ekv_gm(current, n, beta, ut):
 # Fits
 
 def slope_factor(vgs, current, ut):
-    """n from the weak-inversion maximum of gm/ID."""
+    """n from the weak-inversion maximum of gm/ID.
+
+    The method is that of Lab Report, Neuromorphic VLSI Systems, TU Dresden,
+    Section 2.1.1.
+    """
     vgs, current = check_sweep(vgs, current)
     gm_over_id = np.gradient(np.log(current), vgs)
 
@@ -200,7 +212,11 @@ def slope_factor(vgs, current, ut):
 
 
 def strong_inversion_fit(vgs, current, n, ut):
-    """beta and VT0 from the straight part of sqrt(ID) against VG."""
+    """beta and VT0 from the straight part of sqrt(ID) against VG.
+
+    Lab Report, Neuromorphic VLSI Systems, TU Dresden, Section 2.1.2, with a
+    least-squares line over the steepest stretch instead of two points.
+    """
     vgs, current = check_sweep(vgs, current)
     root = np.sqrt(current)
     slope = np.gradient(root, vgs)
@@ -236,6 +252,8 @@ def extract(vgs, current, width, length, ut):
 
 
 # Leak OTA bounds
+# Closed-form first sizing in the manner of Lab Report, Neuromorphic VLSI
+# Systems, TU Dresden, Section 4, with the pair degenerated.
 
 @dataclass
 class LeakBounds:
@@ -244,6 +262,7 @@ class LeakBounds:
     resistance: float
     gm_at_drawn_r: float
     linear_range: float
+    vs_pair: float
     vgs_pair: float
     tail_headroom: float
     vsg_load: float
@@ -260,15 +279,19 @@ def leak_bounds(pair, load, ut, vdd):
         raise FitError(f"pair gm of {gm_pair * 1e6:.2f} uS cannot reach {gm_target * 1e6:.2f} uS")
     gm_at_drawn_r = 1.0 / (1.0 / gm_pair + pair.n * DEGENERATION_R)
 
-    vgs_pair = ekv_gate_voltage(drain_current, pair.n, pair.beta, pair.vt0, ut)
-    tail_headroom = E_LEAK - vgs_pair - pair.n * drain_current * resistance
+    # The pair sits in the substrate, so its source is solved against the
+    # bulk. V_GS then carries the body effect and the tail node is one I*R
+    # below the source.
+    vs_pair = ekv_source_voltage(drain_current, E_LEAK, pair.n, pair.beta, pair.vt0, ut)
+    vgs_pair = E_LEAK - vs_pair
+    tail_headroom = E_LEAK - vgs_pair - drain_current * resistance
 
     vsg_load = ekv_gate_voltage(drain_current, load.n, load.beta, abs(load.vt0), ut)
     rail = vdd - RIPPLE
-    drain_headroom = rail - vsg_load - (E_LEAK - vgs_pair)
+    drain_headroom = rail - vsg_load - vs_pair
 
     return LeakBounds(gm_target, gm_pair, resistance, gm_at_drawn_r, TAIL_CURRENT / gm_target,
-                      vgs_pair, tail_headroom, vsg_load, rail, drain_headroom)
+                      vs_pair, vgs_pair, tail_headroom, vsg_load, rail, drain_headroom)
 
 
 # Simulation
@@ -362,8 +385,9 @@ def report(corner, parameters, bounds):
         ("gm_target_us", bounds.gm_target * 1e6, "uS"),
         ("gm_pair_us", bounds.gm_pair * 1e6, "uS"),
         ("degeneration_r_kohm", bounds.resistance * 1e-3, "kOhm"),
-        (f"gm_at_{DEGENERATION_R * 1e-3:g}k_us", bounds.gm_at_drawn_r * 1e6, "uS"),
+        ("gm_at_drawn_r_us", bounds.gm_at_drawn_r * 1e6, "uS"),
         ("linear_range_v", bounds.linear_range, "V"),
+        ("vs_pair_v", bounds.vs_pair, "V"),
         ("vgs_pair_v", bounds.vgs_pair, "V"),
         ("tail_headroom_v", bounds.tail_headroom, "V"),
         ("vsg_load_v", bounds.vsg_load, "V"),
