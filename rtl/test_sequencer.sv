@@ -1,11 +1,10 @@
 // Production test sequencer for the neuron's spike-count test mode.
-//
 // A rising edge of start (synchronous to clk) opens a window of exactly 256
-// clock cycles, during which test_en and busy are high and every rising edge
-// of the synchronised spike input adds one to count. When the window closes,
-// test_en and busy fall, done rises, and count holds its final value until the
-// next start. A start that arrives while a window is open is ignored, a start
-// held high runs one window only, and count saturates at 255.
+// clock cycles, in which test_en and busy are high and every rising edge of the
+// synchronised spike input adds one to count. When the window closes, done
+// rises and count holds its value until the next start. A start during a window
+// is ignored, a start held high runs one window only, and count saturates at
+// 255 (a window holds at most 128 spike edges).
 
 module test_sequencer (
     input  logic       clk,

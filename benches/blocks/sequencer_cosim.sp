@@ -5,8 +5,6 @@ test_sequencer in d_cosim counting a 1 MHz spike train over its 256-cycle window
 .csparam level={vdd}
 .temp 27
 
-vdd vdd 0 {vdd}
-
 * Tester: 10 MHz clock, reset, start
 * start rises between clock edges, since the tester drives it synchronously.
 vclock clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
@@ -21,26 +19,27 @@ cstart start 0 20f
 
 * Spike stand-in for the one-shot, 0.4 us high at 1 MHz
 vspike spike_source 0 pulse(0 {vdd} 600n 5n 5n 400n 1u)
-rspike spike_source spike_drive 1k
-cspike spike_drive 0 5f
-xspike_buffer spike_drive 0 0 vdd vdd spike sky130_fd_sc_hd__buf_1
-cw_spike spike 0 5f
+rspike spike_source spike 1k
+cspike spike 0 5f
 
-* Bridges
+* Sequencer with its bridges and buffers
+* The neuron's bench takes this group as it is: spike in, test_en out.
+* The buffers sit on a logic supply of their own, so that the IP's supply current excludes them.
+vlogic logic_supply 0 {vdd}
 .model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n
-abridge_in [clock rst_n start spike] [clock_d rst_n_d start_d spike_d] to_logic
-
-* Sequencer
 .model sequencer_model d_cosim simulation="$ROOT/build/cosim/test_sequencer_cosim.so" delay=1n
+xspike_buffer spike 0 0 logic_supply logic_supply spike_buffered sky130_fd_sc_hd__buf_1
+cw_spike_buffered spike_buffered 0 5f
+abridge_in [clock rst_n start spike_buffered] [clock_d rst_n_d start_d spike_d] to_logic
 asequencer [clock_d rst_n_d start_d spike_d]
 + [test_en_d busy_d done_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + sequencer_model
-
-* test_en out through a buffer into the test switch gate
 abridge_test_en [test_en_d] [test_en_dac] to_analog
 rtest_en test_en_dac test_en_drive 200
-xtest_en_buffer test_en_drive 0 0 vdd vdd test_en sky130_fd_sc_hd__buf_1
+xtest_en_buffer test_en_drive 0 0 logic_supply logic_supply test_en sky130_fd_sc_hd__buf_1
+
+* Test switch gate in the membrane
 cw_test_en test_en 0 5f
 
 * Status read back by the tester
