@@ -25,7 +25,7 @@ vinject inject 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-meas op rest_op find v(vmem)
+let rest_op = v(vmem)
 if abs(rest_op - 0.9) > 0.05
   echo "loop: no proper rest, vmem $&rest_op V"
   quit 1

@@ -27,7 +27,7 @@ save v(xneuron.vmem) v(spike)
 * vmem to VDD coupling at 10 MHz, where the leak loop no longer acts.
 * c_par is Im(H * Y) / w, with H = vmem/vdd open and Y the admittance seen at vmem.
 op
-meas op rest_op find v(xneuron.vmem)
+let rest_op = v(xneuron.vmem)
 if abs(rest_op - 0.9) > 0.05
   echo "ripple: no proper rest, vmem $&rest_op V"
   quit 1

@@ -19,7 +19,7 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
 
 .control
 set num_threads=1
-save v(spike)
+save v(spike) v(vdd)
 
 * mean period over twenty spikes, from the third after the input starts
 tran 5n 45u
@@ -33,6 +33,12 @@ reset
 tran 5n 45u
 meas tran ripple_edge_first when v(spike)=0.8 rise=3 from=2u
 meas tran ripple_edge_last when v(spike)=0.8 rise=23 from=2u
+meas tran supply_peak max v(vdd) from=2u to=45u
+meas tran supply_trough min v(vdd) from=2u to=45u
+if (supply_peak - supply_trough) < 0.19
+  echo "ripple_rate: the ripple did not reach the supply"
+  quit 1
+end
 let rate_ripple = 20 / (ripple_edge_last - ripple_edge_first)
 let shift = (rate_ripple / $rate_quiet - 1) * 100
 echo "shift_pct = $&shift"
