@@ -1,0 +1,38 @@
+* reset_hold: membrane held at V_reset with 4 uA input and the rail at its ripple trough
+.include netlist/lif_neuron.spice
+.include benches/references.spice
+
+* static supply 100 mV below the corner's, the bottom of the specified ripple
+vdd vdd 0 {vdd - 0.1}
+xreferences 0 iref v_thr v_reset bench_references
+xload 0 spike bench_spike_load
+
+veleak eleak_source 0 0.9
+releak eleak_source e_leak 1k
+
+* input: 4 uA sunk from iin from 2 us, with 1 GOhm beside it
+iinput iin 0 pwl(0 0 2u 0 2.01u 4u)
+rinput iin 0 1G
+rtest test_en 0 1k
+
+xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
+
+.control
+set num_threads=1
+save v(xneuron.vmem) v(spike) v(v_reset) v(vdd)
+tran 5n 8u
+
+* second half of the third hold, once the gate has pulled vmem down.
+* spike must fall again, or it has stuck.
+meas tran supply_level avg v(vdd) from=0.5u to=1.5u
+let half = supply_level / 2
+meas tran hold_start when v(spike)=$&half rise=3 from=2u
+meas tran hold_end when v(spike)=$&half fall=1 from=$&hold_start
+let window_start = (hold_start + hold_end) / 2
+let window_end = hold_end - 20n
+meas tran held_peak max v(xneuron.vmem) from=$&window_start to=$&window_end
+meas tran reset_level avg v(v_reset) from=$&window_start to=$&window_end
+let hold_error = (held_peak - reset_level) * 1e3
+echo "hold_error_mv = $&hold_error"
+.endc
+.end
