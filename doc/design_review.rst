@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan of allquietneuron was reviewed before design by working concrete cases through it at the worst corners. Each fault found is kept here with its fix and the bench or run of this project that now covers it. Cases S1 and S2 came from a second reading of the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Neuron at rest, every corner. With the starved inverter and one buffer, fire rested high and the one-shot held vmem at V_reset for ever (count 0, offset -100 mV).
+     - serious
+     - The comparator's out is the starved inverter's output through two buffer inverters, active high.
+     - ``neuron`` at every corner, whose run fails if spike is high before the input starts, and the project's row ``rest_level`` on its rest offset. ``rest`` fails the same way.
+   * - R2
+     - Leak tau at the corners. Taking 1/Gm = 1/gm + R without the body effect (n about 1.17) and a gm of 8 uS gave 1.53 to 1.60 us at ss_cold with the resistor's temperature coefficient.
+     - serious
+     - Degeneration from 1/Gm = 1/gm + n R, about 300 kOhm a side, and a Gm window of 1.40 to 2.93 uS from the MIM's 1.76 and 2.23 pF.
+     - ``leak`` at three corners. ``make ekv`` prints R from the same formula. The stand-in run with the coefficient applied is not built yet and is listed as pending.
+   * - R3
+     - Resting offset at tt. A small PMOS load gave 28 mV at 3 sigma, and a long one took the pair out of saturation at the 1.52 V ripple trough.
+     - serious
+     - pfet_01v8 load in weak inversion, L of 1 to 2 um, 80 um2 or more a device, V_SG of 1.0 V or less at ss and 0 C.
+     - ``rest`` with 30 samples, ``ripple`` at ss_cold, and the leak OTA's own headroom bench at 1.52 V.
+   * - R4
+     - Ripple at ff_hot with the MIM at 1.76 pF. A 100 fF parasitic ceiling gave 25.4 dB, and a reset gate sized for the ripple trough added 53 fF.
+     - moderate
+     - Ceiling of 80 fF tallied per device. The hold is sized at 1.62 V and the gate's PMOS stays at minimum width.
+     - ``ripple`` at ff_hot, which prints c_par_ff.
+   * - R5
+     - Rest and ripple with no input. A 10 MOhm source on iin draws 91 nA and passes 10 nA of ripple (24.7 dB).
+     - moderate
+     - Every bench drives iin from 1 GOhm or more, and the datasheet states the minimum.
+     - The input source of every bench. The datasheet line is pending with the datasheet.
+   * - R6
+     - Test mode at ff_hot and ss_cold. Default XSPICE bridges drive 1.0 V from an ideal 1 ns source, so the count measured the bridge.
+     - moderate
+     - Bridges drive VDD and switch at 0.3 and 0.7 of VDD, and test_en and spike pass through transistor-level sky130_fd_sc_hd__buf_1 cells.
+     - ``testmode`` at three corners.
+   * - R7
+     - Comparator at ss_cold and 1.62 V. A pfet_01v8 load needs 1.10 V of V_SG, which leaves the nfet_01v8 pair no drain voltage.
+     - serious
+     - pfet_01v8_lvt mirror load.
+     - ``neuron`` at ss_cold and the comparator's own delay bench.
+   * - S1
+     - Ripple rejection and model agreement were only ever run on schematics. A drawn core that adds 45 fF from vmem to VDD gives 25.9 dB at 1.76 pF while every schematic row passes.
+     - serious
+     - Every bench whose row asks for extracted transistors runs lif_neuron with the extracted netlists of the three drawn blocks, and a missing extraction fails. The mismatch bench stays on schematics.
+     - Not built yet: the core is not drawn. Listed as pending.
+   * - S2
+     - Reset at ss, 0 C, with the rail at its 1.52 V ripple trough and 4 uA input. An nfet_01v8 hold device is in weak inversion and cannot sink the input, so vmem can climb to V_thr and spike sticks high.
+     - serious
+     - See the one-shot's hold device below.
+     - See below.
