@@ -26,7 +26,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Resting offset at tt. A small PMOS load gave 28 mV at 3 sigma, and a long one took the pair out of saturation at the 1.52 V ripple trough.
      - serious
      - pfet_01v8 load in weak inversion, L of 1 to 2 um, 80 um2 or more a device, V_SG of 1.0 V or less at ss and 0 C.
-     - ``rest`` with 30 samples, ``ripple`` at ss_cold, and the leak OTA's own headroom bench at 1.52 V.
+     - ``rest`` with 30 samples, ``ripple`` at ss_cold, whose trough reaches 1.52 V, and ``make ekv CORNER=ss``, which prints the load's V_SG and the pair's drain headroom at 1.52 V.
    * - R4
      - Ripple at ff_hot with the MIM at 1.76 pF. A 100 fF parasitic ceiling gave 25.4 dB, and a reset gate sized for the ripple trough added 53 fF.
      - moderate
@@ -46,7 +46,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Comparator at ss_cold and 1.62 V. A pfet_01v8 load needs 1.10 V of V_SG, which leaves the nfet_01v8 pair no drain voltage.
      - serious
      - pfet_01v8_lvt mirror load.
-     - ``neuron`` at ss_cold and the comparator's own delay bench.
+     - ``neuron`` and ``testmode`` at ss_cold. The comparator's delay row comes with its drawn layout.
    * - S1
      - Ripple rejection and model agreement were only ever run on schematics. A drawn core that adds 45 fF from vmem to VDD gives 25.9 dB at 1.76 pF while every schematic row passes.
      - serious
@@ -55,5 +55,5 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
    * - S2
      - Reset at ss, 0 C, with the rail at its 1.52 V ripple trough and 4 uA input. An nfet_01v8 hold device is in weak inversion and cannot sink the input, so vmem can climb to V_thr and spike sticks high.
      - serious
-     - See the one-shot's hold device below.
-     - See below.
+     - The hold NMOS of the reset gate is a 16/0.15 nfet_01v8_lvt, which regains the drive at 0.72 V of V_GS without the 50 fF a wider regular device would add. The case was shown first: with a 15/0.15 nfet_01v8 the block bench held vmem 275 mV above V_reset, with the lvt device 15.3 mV.
+     - The project's row ``reset_hold`` at every corner, on the whole neuron with 4 uA input and a static rail 100 mV below the corner's (17.7 mV at ss_cold against 20 mV). The block bench ``benches/blocks/reset_hold.sp`` keeps the single-block case.

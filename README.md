@@ -2,7 +2,7 @@
 
 allquietneuron is a leaky integrate-and-fire neuron for mixed-signal neuromorphic chips on SKY130. Its membrane time constant is 1 us, about a thousand times faster than biology, and it holds that while the spike-routing logic next to it shakes the 1.8 V rail. A 2 pF MIM membrane is charged by the input current and leaked back to E_leak by a degenerated OTA of 2 uS. When the membrane crosses V_thr a comparator fires a one-shot, which holds the membrane at V_reset for the refractory period and drives the spike output for exactly that long. A spike-count test mode lets the production tester check the whole neuron with one digital read.
 
-The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset and the one-shot's trip point are all taken against ground, and every current that enters the membrane comes from a source whose gate moves with VDD. Supply ripple therefore reaches the membrane only through junction and overlap capacitance (about 25 fF against 2 pF), and below the leak loop's 160 kHz bandwidth the loop rejects what is left.
+The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset and the one-shot's trip point are all taken against ground, and every current that enters the membrane comes from a source whose gate moves with VDD. Supply ripple therefore reaches the membrane only through junction and overlap capacitance (24 fF against 2 pF in the `ripple` bench at tt), and below the leak loop's unity-gain frequency (159 kHz in the `loop` bench at tt) the loop rejects what is left.
 
 ```
             iin (sink)                        test_en (from test_sequencer)
@@ -58,7 +58,7 @@ The test command is `make check`. It runs the Python tests, netlists the leaf ce
 
 The tools are the ones installed on the design machine: ngspice 45, xschem, Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy and pytest, and the SKY130 PDK under `PDK_ROOT`.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -73,4 +73,8 @@ The tools are the ones installed on the design machine: ngspice 45, xschem, Veri
 
 ## Using the neuron
 
-iin is the input mirror's diode. It idles near 1.07 V at tt and moves with VDD, so whatever drives it must be a transistor sink or have 1 GOhm or more of output resistance. A 10 MOhm source already draws 90 nA at rest and passes ripple. At 4 uA the pin sits at about 0.5 V at tt and near 0.2 V at ss, 0 C and a 1.52 V rail, which the sink must tolerate.
+iin is the input mirror's diode. With nothing but 1 GOhm on it, it idles at 1.07 V at tt and moves with VDD (membrane block bench, `benches/blocks/membrane.sp`), so whatever drives it must be a transistor sink or have 1 GOhm or more of output resistance, because any lower resistance draws current at rest and passes ripple into the membrane. At 4 uA the pin sits at 0.53 V at tt (same bench), and single-device runs put it near 0.2 V at ss, 0 C and a 1.52 V rail, which the sink must tolerate.
+
+## Layout
+
+The core to be drawn is leak_ota, threshold_comparator and refractory_oneshot, each a Magic Tcl script of its own, with a common-centroid input pair and an interdigitated load mirror. It is not drawn yet. Once it is, every bench whose row asks for extracted transistors (`leak`, `ripple`, `neuron`, `ripple_rate` and the model's comparison) runs lif_neuron with the extracted netlists of the three drawn blocks, and a missing extraction fails the run, because only the drawn blocks show the real capacitance from vmem to VDD. The mismatch bench stays on the schematics.
