@@ -23,7 +23,10 @@ build/netlist/%.spice: cells/%.sch xschemrc
 
 # Symbols are written by xschem's own make_sym.awk from each schematic's pins
 symbols:
-	for cell in $(CELLS); do awk -f $$(dirname $$(dirname $$(which xschem)))/share/xschem/make_sym.awk 150 cells/$$cell.sch || exit 1; done
+	for cell in $(CELLS); do \
+	  awk -f $$(dirname $$(dirname $$(which xschem)))/share/xschem/make_sym.awk 150 cells/$$cell.sch > /dev/null || exit 1; \
+	  sed -i '1s/}$$/\n* Written by make symbols (xschem make_sym.awk) from the schematic\n}/' cells/$$cell.sym; \
+	done
 
 # Test sequencer for d_cosim
 rtl: $(COSIM)

@@ -1,4 +1,6 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* Written by make symbols (xschem make_sym.awk) from the schematic
+}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"

@@ -1,96 +1,35 @@
-test_sequencer in d_cosim counting a 1 MHz spike train over its 256-cycle window
+* test_sequencer in d_cosim counting a 1 MHz spike train over its 256-cycle window
+* ngspice does not expand $ROOT, so run a copy with it replaced, from the repository root:
+* sed "s|\$ROOT|$PWD|g" benches/sequencer.spice > build/work/seq/sequencer.spice, and this deck likewise
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include sequencer.spice
 .param vdd=1.8
-.csparam level={vdd}
 .temp 27
 
-* Tester: 10 MHz clock, reset, start
-* start rises between clock edges, since the tester drives it synchronously.
-vclock clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
-rclock clock_source clock 200
-cclock clock 0 20f
-vreset reset_source 0 pwl(0 0 220n 0 222n {vdd})
-rreset reset_source rst_n 200
-creset rst_n 0 20f
-vstart start_source 0 pwl(0 0 520n 0 522n {vdd} 720n {vdd} 722n 0)
-rstart start_source start 200
-cstart start 0 20f
+vdd vdd 0 {vdd}
 
-* Spike stand-in for the one-shot, 0.4 us high at 1 MHz
+* spike stand-in for the one-shot, 0.4 us high at 1 MHz
 vspike spike_source 0 pulse(0 {vdd} 600n 5n 5n 400n 1u)
 rspike spike_source spike 1k
 cspike spike 0 5f
 
-* Sequencer with its bridges and buffers
-* The neuron's bench takes this group as it is: spike in, test_en out.
-* The buffers sit on a logic supply of their own, so that the IP's supply current excludes them.
-vlogic logic_supply 0 {vdd}
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n
-.model sequencer_model d_cosim simulation="$ROOT/build/cosim/test_sequencer_cosim.so" delay=1n
-xspike_buffer spike 0 0 logic_supply logic_supply spike_buffered sky130_fd_sc_hd__buf_1
-cw_spike_buffered spike_buffered 0 5f
-abridge_in [clock rst_n start spike_buffered] [clock_d rst_n_d start_d spike_d] to_logic
-asequencer [clock_d rst_n_d start_d spike_d]
-+ [test_en_d busy_d done_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
-+ sequencer_model
-abridge_test_en [test_en_d] [test_en_dac] to_analog
-rtest_en test_en_dac test_en_drive 200
-xtest_en_buffer test_en_drive 0 0 logic_supply logic_supply test_en sky130_fd_sc_hd__buf_1
-
-* Test switch gate in the membrane
-cw_test_en test_en 0 5f
-
-* Status read back by the tester
-abridge_out [done_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
-+ [done_dac count7_dac count6_dac count5_dac count4_dac count3_dac count2_dac count1_dac count0_dac] to_analog
-rdone done_dac done 200
-cdone done 0 20f
-rcount7 count7_dac count7 200
-ccount7 count7 0 20f
-rcount6 count6_dac count6 200
-ccount6 count6 0 20f
-rcount5 count5_dac count5 200
-ccount5 count5 0 20f
-rcount4 count4_dac count4 200
-ccount4 count4 0 20f
-rcount3 count3_dac count3 200
-ccount3 count3 0 20f
-rcount2 count2_dac count2 200
-ccount2 count2 0 20f
-rcount1 count1_dac count1 200
-ccount1 count1 0 20f
-rcount0 count0_dac count0 200
-ccount0 count0 0 20f
+xtester clock rst_n start bench_tester
+xsequencer clock rst_n start spike test_en done count_value bench_sequencer
 
 .control
 set num_threads=1
-save test_en done count7 count6 count5 count4 count3 count2 count1 count0
+save v(clock) v(test_en) v(done) v(count_value)
 tran 2n 26.6u
 
-* Window and done
-let half = 0.5*level
-meas tran sequencer_en_rise when v(test_en)=$&half rise=1
-meas tran sequencer_en_fall when v(test_en)=$&half fall=1
-meas tran sequencer_done_rise when v(done)=$&half rise=1
-
-* Count read after done
-meas tran sequencer_bit7 find v(count7) at=26.5u
-meas tran sequencer_bit6 find v(count6) at=26.5u
-meas tran sequencer_bit5 find v(count5) at=26.5u
-meas tran sequencer_bit4 find v(count4) at=26.5u
-meas tran sequencer_bit3 find v(count3) at=26.5u
-meas tran sequencer_bit2 find v(count2) at=26.5u
-meas tran sequencer_bit1 find v(count1) at=26.5u
-meas tran sequencer_bit0 find v(count0) at=26.5u
-
-let window_us = (sequencer_en_fall - sequencer_en_rise)*1e6
-let done_us = sequencer_done_rise*1e6
-let upper = 128*(sequencer_bit7 gt half) + 64*(sequencer_bit6 gt half) + 32*(sequencer_bit5 gt half) + 16*(sequencer_bit4 gt half)
-let lower = 8*(sequencer_bit3 gt half) + 4*(sequencer_bit2 gt half) + 2*(sequencer_bit1 gt half) + (sequencer_bit0 gt half)
-* count reads as missing, not as a number, when done never rose
-let count = upper + lower + 0*sequencer_done_rise
-print window_us done_us count
+meas tran supply_level max v(clock)
+let half = supply_level / 2
+meas tran window_open when v(test_en)=$&half rise=1
+meas tran window_close when v(test_en)=$&half fall=1
+meas tran done_rise when v(done)=$&half rise=1
+let window_us = (window_close - window_open) * 1e6
+echo "window_us = $&window_us"
+let read_time = done_rise + 100n
+meas tran count find v(count_value) at=$&read_time
 .endc
 .end
