@@ -6,8 +6,9 @@ vdd vdd 0 {vdd}
 xreferences 0 iref v_thr v_reset bench_references
 xload 0 spike bench_spike_load
 
-* E_leak steps 0.875 -> 0.925 -> 0.875 V with 10 ns edges through 1 kOhm
-veleak eleak_source 0 pwl(0 0.875 5u 0.875 5.01u 0.925 15u 0.925 15.01u 0.875)
+* E_leak steps 0.875 -> 0.925 -> 0.875 V with 10 ns edges through 1 kOhm.
+* Each level is held 20 us, over 12 time constants at the 1.6 us limit.
+veleak eleak_source 0 pwl(0 0.875 5u 0.875 5.01u 0.925 25u 0.925 25.01u 0.875)
 releak eleak_source e_leak 1k
 
 * no input: iin idles near 0.9 V, so it sees only 1 GOhm
@@ -19,12 +20,12 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
 .control
 set num_threads=1
 save v(xneuron.vmem) v(spike)
-tran 5n 25u
+tran 5n 45u
 
 meas tran rest_low avg v(xneuron.vmem) from=4u to=5u
-meas tran rest_high avg v(xneuron.vmem) from=14u to=15u
-meas tran rest_end avg v(xneuron.vmem) from=24u to=25u
-meas tran spike_peak max v(spike) from=1u to=25u
+meas tran rest_high avg v(xneuron.vmem) from=24u to=25u
+meas tran rest_end avg v(xneuron.vmem) from=44u to=45u
+meas tran spike_peak max v(spike) from=1u to=45u
 
 * operating point check: xhigh_po can settle at a false point
 if (abs(rest_low - 0.875) > 0.05) | (abs(rest_high - 0.925) > 0.05) | (spike_peak > 0.8)
@@ -39,8 +40,8 @@ let fall_20 = rest_high - 0.2 * (rest_high - rest_end)
 let fall_80 = rest_high - 0.8 * (rest_high - rest_end)
 meas tran t_rise_20 when v(xneuron.vmem)=$&rise_20 rise=1 from=5u
 meas tran t_rise_80 when v(xneuron.vmem)=$&rise_80 rise=1 from=5u
-meas tran t_fall_20 when v(xneuron.vmem)=$&fall_20 fall=1 from=15u
-meas tran t_fall_80 when v(xneuron.vmem)=$&fall_80 fall=1 from=15u
+meas tran t_fall_20 when v(xneuron.vmem)=$&fall_20 fall=1 from=25u
+meas tran t_fall_80 when v(xneuron.vmem)=$&fall_80 fall=1 from=25u
 let tau_rise = (t_rise_80 - t_rise_20) / ln(4) * 1e6
 let tau_fall = (t_fall_80 - t_fall_20) / ln(4) * 1e6
 echo "tau_us = $&tau_rise"

@@ -13,7 +13,7 @@ ritest itest vss 1meg
 ribias ibias vss 1meg
 binput stage vss v = v(inp) - v(inn) + {input_offset}
 rpole stage pole 1k
-cpole pole vss {1 / (2 * pi * 1k * pole_frequency)}
+cpole pole vss {1 / (6.283185307179586 * 1k * pole_frequency)}
 gout vss out pole vss {transconductance}
 .ends leak_ota
 
