@@ -25,7 +25,7 @@ Every figure below comes from the schematics (xschem leaf cells with junction ar
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | Firing rate at 2 uA | `neuron` | 0.3125 to 1.5625 MHz | 1.069 | 0.911 | 1.275 |
-| Leak time constant, rising and falling | `leak` | 0.6 to 1.6 us | 0.935, 0.943 | 1.149, 1.156 | 0.767, 0.775 |
+| Leak time constant, rising and falling | `leak` | 0.6 to 1.6 us | 0.943, 0.935 | 1.156, 1.149 | 0.775, 0.767 |
 | Ripple rejection, worst of 10 k to 10 MHz | `ripple` | 26 dB or more | 36.5 | 36.2 | 36.4 |
 | vmem to VDD capacitance | `ripple` | 80 fF budget | 24.4 fF | 26.3 fF | 22.5 fF |
 | Resting offset, 3 sigma of 30 samples | `rest` | 15 mV (8 mV stretch) | 11.1 | | |
