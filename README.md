@@ -20,7 +20,7 @@ The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset
 
 ## Results
 
-Every figure below comes from the schematics (xschem leaf cells with junction areas and estimated wire loads, joined by `netlist/lif_neuron.spice`), simulated by `signoff sim signoff/neuron.toml BENCH --corner CORNER` on the sign-off configuration's corners. None is from an extracted layout or from the model yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Every figure below comes from the schematics (xschem leaf cells with junction areas and estimated wire loads, joined by `netlist/lif_neuron.spice`), simulated on the sign-off configuration's corners. They were printed by `signoff sim signoff/neuron.toml BENCH --corner CORNER` runs and again, unchanged, by `signoff run signoff/neuron.toml` in `.ci/run` on a fresh clone of commit f60e82c. None is from an extracted layout or from the model yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
