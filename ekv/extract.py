@@ -180,6 +180,17 @@ def ekv_gm(current, n, beta, ut):
 
 # Fits
 
+def run_around(mask, index):
+    """First and last index of the unbroken run of True in mask that holds index."""
+    start = index
+    while start > 0 and mask[start - 1]:
+        start -= 1
+    stop = index
+    while stop < len(mask) - 1 and mask[stop + 1]:
+        stop += 1
+    return start, stop
+
+
 def slope_factor(vgs, current, ut):
     """n from the weak-inversion maximum of gm/ID.
 
@@ -196,12 +207,7 @@ def slope_factor(vgs, current, ut):
         raise FitError("gm/ID has no positive maximum")
 
     plateau = usable & (gm_over_id >= (1.0 - WEAK_BAND) * maximum)
-    start = peak
-    while start > 0 and plateau[start - 1]:
-        start -= 1
-    stop = peak
-    while stop < len(plateau) - 1 and plateau[stop + 1]:
-        stop += 1
+    start, stop = run_around(plateau, peak)
     points = stop - start + 1
     decades = math.log10(current[stop] / current[start])
     if points < WEAK_MIN_POINTS or decades < WEAK_MIN_DECADES:
@@ -222,12 +228,7 @@ def strong_inversion_fit(vgs, current, n, ut):
     slope = np.gradient(root, vgs)
     peak = int(np.argmax(slope))
     window = slope >= (1.0 - STRONG_BAND) * slope[peak]
-    start = peak
-    while start > 0 and window[start - 1]:
-        start -= 1
-    stop = peak
-    while stop < len(window) - 1 and window[stop + 1]:
-        stop += 1
+    start, stop = run_around(window, peak)
     if stop - start + 1 < STRONG_MIN_POINTS:
         raise FitError(f"only {stop - start + 1} points on the straight part of sqrt(ID)")
 
