@@ -11,7 +11,7 @@ xload 0 spike bench_spike_load
 veleak eleak_source 0 pwl(0 0.875 5u 0.875 5.01u 0.925 25u 0.925 25.01u 0.875)
 releak eleak_source e_leak 1k
 
-* no input: iin idles near 0.9 V, so it sees only 1 GOhm
+* no input: iin idles a PMOS threshold below VDD, so it sees only 1 GOhm
 rinput iin 0 1G
 rtest test_en 0 1k
 

@@ -9,7 +9,7 @@ xload 0 spike bench_spike_load
 veleak eleak_source 0 0.9
 releak eleak_source e_leak 1k
 
-* no input: iin idles near 0.9 V, so it sees only 1 GOhm
+* no input: iin idles a PMOS threshold below VDD, so it sees only 1 GOhm
 rinput iin 0 1G
 rtest test_en 0 1k
 
