@@ -2,13 +2,22 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+PDK ?= sky130A
+export PDK
 CELLS := bias_mirror leak_ota membrane threshold_comparator refractory_oneshot
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/test_sequencer_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORE := leak_ota threshold_comparator refractory_oneshot
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist symbols rtl ekv neuron corners mc test check clean
+# the kit must be there before anything is netlisted or drawn
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error no kit at PDK_ROOT/PDK ('$(PDK_ROOT)/$(PDK)'): set PDK_ROOT to the folder that holds $(PDK))
+endif
+
+.PHONY: all netlist symbols rtl ekv neuron corners mc core test check clean
 
 all: netlist rtl
 
@@ -27,6 +36,16 @@ symbols:
 	  awk -f $$(dirname $$(dirname $$(which xschem)))/share/xschem/make_sym.awk 150 cells/$$cell.sch > /dev/null || exit 1; \
 	  sed -i '1s/}$$/\n* Written by make symbols (xschem make_sym.awk) from the schematic\n}/' cells/$$cell.sym; \
 	done
+
+# Drawn core
+# Each script runs in a clean folder of its own, because Magic refuses to write
+# GDS over an older copy of the cell.
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	@test -f build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # Test sequencer for d_cosim
 rtl: $(COSIM)

@@ -1,9 +1,4 @@
 * bias_mirror block bench: output currents into their loads, compliance, supply
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/bias_mirror.spice
-.include build/netlist/leak_ota.spice
-.param vdd=1.8
-.temp 27
 
 * Supplies
 Vdd vdd 0 {vdd}

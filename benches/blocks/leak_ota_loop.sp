@@ -1,9 +1,4 @@
 * leak_ota block bench: follower loop gain and phase margin, loop opened at inn
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/bias_mirror.spice
-.include build/netlist/leak_ota.spice
-.param vdd=1.8
-.temp 27
 
 Vdd vdd 0 {vdd}
 

@@ -1,9 +1,4 @@
 * leak_ota block bench: leak time constant from a 50 mV step about E_leak
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/bias_mirror.spice
-.include build/netlist/leak_ota.spice
-.param vdd=1.8
-.temp 27
 
 Vdd vdd 0 {vdd}
 

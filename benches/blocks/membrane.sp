@@ -1,9 +1,4 @@
 membrane block bench: charge rate, test source, mirror compliance, capacitance to vdd
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/netlist/membrane.spice
-.param vdd=1.8
-.temp 27
 
 vdd vdd 0 {vdd}
 

@@ -1,10 +1,4 @@
 refractory one-shot block bench: refractory period, spike, hold error, supply
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/netlist/membrane.spice
-.include build/netlist/refractory_oneshot.spice
-.param vdd=1.8
-.temp 27
 
 vdd vdd 0 {vdd}
 vdd_oneshot vdd vdd_oneshot dc 0

@@ -1,12 +1,6 @@
-reset hold at the ripple trough: slow corner, 0 C, 1.52 V rail, 4 uA into vmem
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/netlist/membrane.spice
-.include build/netlist/refractory_oneshot.spice
-.param vdd=1.52
-.temp 0
+reset hold at the ripple trough: rail 100 mV below the corner's, 4 uA into vmem
 
-vdd vdd 0 {vdd}
+vdd vdd 0 {vdd - 0.1}
 
 * bias mirror stand-in sinking 0.5 uA from ibias
 iref_bias vdd bias_ref 0.5u

@@ -1,9 +1,5 @@
 threshold_comparator delay, rest and firing current with a 1 V/us membrane ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/threshold_comparator.spice
-.param vdd=1.8
 .csparam level={vdd}
-.temp 27
 
 * The comparator has a supply of its own, so that its current is read alone
 vdd vdd 0 {vdd}
