@@ -19,7 +19,7 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
 
 .control
 set num_threads=1
-save v(xneuron.vmem) v(spike) v(v_reset) v(vdd)
+save v(xneuron.vmem) v(spike) v(v_reset) v(vdd) v(iin)
 tran 5n 8u
 
 * second half of the third hold, once the gate has pulled vmem down.
@@ -34,5 +34,9 @@ meas tran held_peak max v(xneuron.vmem) from=$&window_start to=$&window_end
 meas tran reset_level avg v(v_reset) from=$&window_start to=$&window_end
 let hold_error = (held_peak - reset_level) * 1e3
 echo "hold_error_mv = $&hold_error"
+
+* input pin at 4 uA: a one-transistor sink needs 0.4 V of it
+meas tran input_pin avg v(iin) from=$&window_start to=$&window_end
+echo "input_pin_v = $&input_pin"
 .endc
 .end

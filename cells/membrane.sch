@@ -23,27 +23,27 @@ C {devices/lab_pin.sym} -300 -290 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {Cw_vmem: wire estimate, vmem run to the leak OTA, comparator and reset gate} -260 -340 0 0 0.2 0.2 {}
 
 T {input mirror} 0 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=M1 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l7 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -160 0 0 {name=M2 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -160 0 0 {name=M2 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -190 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 140 -160 0 0 {name=l10 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 180 -130 0 0 {name=l11 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 180 -160 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -160 0 0 {name=M3 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -160 0 0 {name=M3 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 -190 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -160 0 0 {name=l14 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 340 -130 0 0 {name=l15 sig_type=std_logic lab=vmem}
 C {devices/lab_pin.sym} 340 -160 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -160 0 0 {name=M4 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -160 0 0 {name=M4 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 -190 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l18 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l19 sig_type=std_logic lab=vmem}
 C {devices/lab_pin.sym} 500 -160 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {M1 M2 diode, M3 M4 copy, 2 x 6/4 each: long L instead of a cascode, the copy has 0.22 V at ss, 0 C, 1.52 V and vmem 1.3 V; 12 um of drain on vmem is about 6 fF to the well} 0 -100 0 0 0.2 0.2 {}
+T {M1 M2 diode, M3 M4 copy, 2 x 6/4 each in lvt: the pin keeps 0.7 V at 4 uA, ss, 0 C and 1.52 V, where pfet_01v8 left 0.25 V; long L instead of a cascode, the copy has 0.22 V at vmem 1.3 V; 12 um of drain on vmem is about 6 fF to the well} 0 -100 0 0 0.2 0.2 {}
 
 T {test source enable} 0 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -36,9 +36,6 @@ T {timer} 0 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -280 0 0 {name=C1 model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -310 0 0 {name=l13 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 80 -280 0 0 {name=Cw_ramp value=2f m=1}
-C {devices/lab_pin.sym} 80 -310 0 0 {name=l15 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 80 -250 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -280 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -310 0 0 {name=l17 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 140 -280 0 0 {name=l18 sig_type=std_logic lab=fire}
@@ -50,7 +47,6 @@ C {devices/lab_pin.sym} 300 -280 0 0 {name=l22 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 340 -250 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {C1 10.25 x 10.25: 0.22 pF, with M5 gate the ramp reaches the 0.63 V trip 0.45 us after fire falls} 420 -340 0 0 0.2 0.2 {}
-T {Cw_ramp: wire estimate} 420 -320 0 0 0.2 0.2 {}
 T {M4 1/0.15: empties C1 in a few ns against the 0.5 uA charge} 420 -300 0 0 0.2 0.2 {}
 T {M5 1/4: trips where it sinks the load current, set by the NMOS threshold and not by VDD} 420 -280 0 0 0.2 0.2 {}
 
@@ -93,12 +89,8 @@ C {devices/lab_pin.sym} 180 290 0 0 {name=l49 sig_type=std_logic lab=spike}
 C {devices/lab_pin.sym} 140 320 0 0 {name=l50 sig_type=std_logic lab=hold_n}
 C {devices/lab_pin.sym} 180 350 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 260 260 0 0 {name=Cw_spike value=5f m=1}
-C {devices/lab_pin.sym} 260 230 0 0 {name=l53 sig_type=std_logic lab=spike}
-C {devices/lab_pin.sym} 260 290 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {M9 M10 minimum inverter on trip} 320 200 0 0 0.2 0.2 {}
 T {M11 M12 2/1: drive the 16 um hold gate and the sequencer buffer in about 1 ns} 320 220 0 0 0.2 0.2 {}
-T {Cw_spike: wire estimate, run to the sequencer} 320 240 0 0 0.2 0.2 {}
 
 T {reset gate} 0 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M13 L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
