@@ -46,11 +46,11 @@ let transfer = $transfer_re + j($transfer_im)
 let c_par = imag(transfer * admittance) / (2 * pi * 10e6) * 1e15
 echo "c_par_ff = $&c_par"
 
-* one run a frequency, each long enough for three periods or 10 us
-set frequencies = ( 10e3 100e3 1e6 10e6 )
-set steps = ( 0.5u 50n 10n 2n )
-set stops = ( 305u 55u 25u 15u )
-foreach k 1 2 3 4
+* one run a tone, 1, 2 and 5 a decade, each for three periods or 10 us
+set frequencies = ( 10e3 20e3 50e3 100e3 200e3 500e3 1e6 2e6 5e6 10e6 )
+set steps = ( 0.5u 0.25u 0.1u 50n 25n 10n 5n 2.5n 2n 2n )
+set stops = ( 305u 155u 65u 35u 20u 15u 15u 15u 15u 15u )
+foreach k 1 2 3 4 5 6 7 8 9 10
   alterparam ripple_frequency=$frequencies[$k]
   reset
   tran $steps[$k] $stops[$k] 0 $steps[$k]
