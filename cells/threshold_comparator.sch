@@ -106,14 +106,3 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l62 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {M15, M16: 2/0.15 and 1/0.15, drives the one-shot's fire input} 1550 370 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 800 -400 0 0 {name=Cw_first_stage m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -430 0 0 {name=l65 sig_type=std_logic lab=first_stage}
-C {devices/lab_pin.sym} 800 -370 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1100 -400 0 0 {name=Cw_second_stage m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -430 0 0 {name=l67 sig_type=std_logic lab=second_stage}
-C {devices/lab_pin.sym} 1100 -370 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 -400 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 -430 0 0 {name=l69 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1400 -370 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {Wire estimates: first_stage 3 fF, second_stage 1 fF, out 5 fF (route to the one-shot). Removed once the layout is extracted} 800 -480 0 0 0.2 0.2 {}
