@@ -20,10 +20,8 @@ xdut vdd 0 ibias vmem thr fire threshold_comparator
 * one-shot fire input: fire inverter and ramp discharge gate
 xfire_p fire_n fire vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 m=1
 xfire_n fire_n fire 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
-xtrip_p trip fire_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 m=1
 xdischarge timer fire 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 m=1
 xtimer timer 0 sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 mf=1 m=1
-rtrip trip 0 10meg
 
 * The timer rests at VDD, which the one-shot's own source holds it to.
 .ic v(timer)={vdd}
