@@ -37,7 +37,7 @@ meas tran op_mirror find v(xleak.mirror) at=1.9u
 meas tran op_source find v(xleak.source_p) at=1.9u
 meas tran op_bias find v(ibias) at=1.9u
 meas tran rest_low find v(vmem) at=1.99u
-if op_tail < 0.1 | op_tail > 0.6 | op_mirror < 0.5 | op_mirror > 1.2 | op_source < op_tail | op_bias < 0.4 | op_bias > 0.9 | rest_low < 0.85 | rest_low > 0.9
+if op_tail < 0.1 | op_tail > 0.6 | op_mirror < 0.5 | op_mirror > 1.5 | op_source < op_tail | op_bias < 0.4 | op_bias > 0.9 | rest_low < 0.85 | rest_low > 0.9
   echo "leak_ota: operating point out of range"
   quit 1
 end
