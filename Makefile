@@ -1,6 +1,7 @@
 # allquietneuron build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 PDK ?= sky130A
 export PDK
@@ -11,15 +12,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE := leak_ota threshold_comparator refractory_oneshot
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(CORE:%=build/layout/%.gds)
 
 # the kit must be there before anything is netlisted or drawn
 ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
 $(error no kit at PDK_ROOT/PDK ('$(PDK_ROOT)/$(PDK)'): set PDK_ROOT to the folder that holds $(PDK))
 endif
 
-.PHONY: all netlist symbols rtl ekv neuron corners mc core test check clean
+.PHONY: all netlist layouts symbols rtl ekv neuron corners mc core test check clean
 
-all: netlist rtl
+all: netlist layouts rtl
 
 # Leaf schematics to SPICE
 # xschem needs a .xschem folder in HOME, and undo in memory when several run at once.
@@ -38,6 +40,14 @@ symbols:
 	done
 
 # Drawn core
+# make core also checks each drawn block in its own configuration and renders
+# the layout pictures for doc/ (written by layout/render.py).
+layouts: $(LAYOUTS)
+
+core: netlist $(LAYOUTS)
+	@for cell in $(CORE); do echo "== signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
+	$(PYTHON_EXE) layout/render.py doc $(LAYOUTS)
+
 # Each script runs in a clean folder of its own, because Magic refuses to write
 # GDS over an older copy of the cell.
 build/layout/%.gds: layout/%.tcl
