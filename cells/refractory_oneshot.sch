@@ -93,7 +93,7 @@ T {M9 M10 minimum inverter on trip} 320 200 0 0 0.2 0.2 {}
 T {M11 M12 2/1: drive the 16 um hold gate and the sequencer buffer in about 1 ns} 320 220 0 0 0.2 0.2 {}
 
 T {reset gate} 0 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M13 L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M13 L=0.15 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l55 sig_type=std_logic lab=vmem}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l56 sig_type=std_logic lab=spike}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l57 sig_type=std_logic lab=v_reset}
@@ -103,5 +103,5 @@ C {devices/lab_pin.sym} 180 470 0 0 {name=l59 sig_type=std_logic lab=v_reset}
 C {devices/lab_pin.sym} 140 500 0 0 {name=l60 sig_type=std_logic lab=hold_n}
 C {devices/lab_pin.sym} 180 530 0 0 {name=l61 sig_type=std_logic lab=vmem}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {M13 16/0.15 lvt: V_GS is only 0.72 V at a 1.52 V rail, and a regular nfet_01v8 there cannot sink 4 uA. Holds within 15 mV at ss, 0 C, 4 uA} 240 480 0 0 0.2 0.2 {}
+T {M13 16/0.15 lvt in two fingers, vmem on the shared drain: V_GS is only 0.72 V at a 1.52 V rail, and a regular nfet_01v8 there cannot sink 4 uA. Holds within 15 mV at ss, 0 C, 4 uA} 240 480 0 0 0.2 0.2 {}
 T {M14 minimum width: its drain sits in the vdd well, so it stays small to keep vmem off the rail} 240 520 0 0 0.2 0.2 {}
