@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of allquietneuron was reviewed before design by working concrete cases through it at the worst corners. Each fault found is kept here with its fix and the bench or run of this project that now covers it. Cases S1 and S2 came from a second reading of the plan and the specification, without simulation.
+The plan of allquietneuron was reviewed before design by working concrete cases through it at the worst corners. Each fault found is kept here with its fix and the bench or run of this project that now covers it. Cases S1 and S2 came from a second reading of the plan and the specification, without simulation. Cases T1 to T5 came from a review of the first cut, which fired at every corner on its schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Leak tau at the corners. Taking 1/Gm = 1/gm + R without the body effect (n about 1.17) and a gm of 8 uS gave 1.53 to 1.60 us at ss_cold with the resistor's temperature coefficient.
      - serious
      - Degeneration from 1/Gm = 1/gm + n R, about 300 kOhm a side, and a Gm window of 1.40 to 2.93 uS from the MIM's 1.76 and 2.23 pF.
-     - ``leak`` at three corners. ``make ekv`` prints R from the same formula. The stand-in run with the coefficient applied is not built yet and is listed as pending.
+     - ``leak`` at three corners. ``make ekv`` prints R from the same formula. The command bench ``leak_tempco`` runs the leak bench with the coefficient put back on the OTA's resistors at the corner's temperature, under the project's row ``leak_tempco`` (0.6 to 1.6 us).
    * - R3
      - Resting offset at tt. A small PMOS load gave 28 mV at 3 sigma, and a long one took the pair out of saturation at the 1.52 V ripple trough.
      - serious
@@ -57,3 +57,28 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - serious
      - The hold NMOS of the reset gate is a 16/0.15 nfet_01v8_lvt, which regains the drive at 0.72 V of V_GS without the 50 fF a wider regular device would add. The case was shown first: with a 15/0.15 nfet_01v8 the block bench held vmem 275 mV above V_reset, with the lvt device 15.3 mV.
      - The project's row ``reset_hold`` at every corner, on the whole neuron with 4 uA input and a static rail 100 mV below the corner's (17.7 mV at ss_cold against 20 mV). The block bench ``benches/blocks/reset_hold.sp`` keeps the single-block case.
+   * - T1
+     - Logic bench. A count checked against the spikes that the model produced inside the window misses the synchroniser's two to three clocks of delay. A spike that rises just before the window closes is counted by the reference and not by the sequencer, which happens at a fifth to a third of window ends, so a bench with no tolerance would pass or fail with the analog phase.
+     - serious
+     - The reference becomes cycle-accurate. It samples the spike on the same clock edges, applies the synchroniser's delay and counts sampled rising edges in cycles 0 to 255, and directed spike trains put edges one cycle either side of each window boundary. The tolerance stays zero.
+     - Not covered yet. The logic bench comes with the model and is listed as pending.
+   * - T2
+     - Input pin at 4 uA, ss_cold and the 1.52 V ripple trough. The pfet_01v8 input mirror left iin near 0.25 V, where a one-transistor sink is at the edge of triode and its current follows the rail. No bench reached the case.
+     - moderate
+     - The input mirror is pfet_01v8_lvt, which lifts the pin to 0.71 V there with no added width.
+     - The project's row ``input_pin_headroom`` (0.4 V or more) on the figure ``input_pin_v`` that ``reset_hold`` prints at every corner with 4 uA in and the rail 100 mV low. The planted fault that puts the mirror back in regular VT fails that row.
+   * - T3
+     - Model below 1 uA. The degenerated pair is nearly piecewise linear, so near V_thr it sinks more than a tanh with the same Gm, and a tanh model fires below the real rheobase and runs 10 to 17% fast at 0.6 uA.
+     - moderate
+     - The model takes the drawn OTA's current against vmem - E_leak from a DC sweep at the same corner, C from the whole vmem node and the comparator's delay at the neuron's own slope, and it is compared with the transistors below 1 uA too.
+     - Not covered yet. The model and its command bench come next and are listed as pending.
+   * - T4
+     - Resting offset on the drawn core. If the extraction wrote a multi-finger device as one device with a multiplier, its fingers would share one mismatch draw, and 3 sigma would grow by about the square root of two while the schematic passes.
+     - moderate
+     - ``rest`` runs on the extracted blocks. Magic's extraction of the drawn pair and load writes every finger as a device of its own with its own junctions, so each finger takes its own draw.
+     - ``rest`` with 30 samples on the extracted core, see the README's results.
+   * - T5
+     - Ripple tones. Only 10 kHz, 100 kHz, 1 MHz and 10 MHz were tested, so a peak between tones, near the loop's bandwidth or the load mirror's pole, would pass unseen.
+     - moderate
+     - Ten tones at 1, 2 and 5 a decade from 10 kHz to 10 MHz.
+     - ``ripple`` at three corners, which prints rejection_db ten times.

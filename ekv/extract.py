@@ -16,9 +16,9 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 # Drawn sizes in um, the same as in cells/leak_ota.sch
-PAIR_W = 6.0
+PAIR_W = 12.0
 PAIR_L = 4.0
-LOAD_W = 40.0
+LOAD_W = 80.0
 LOAD_L = 2.0
 DIFFUSION = 0.29
 
@@ -28,8 +28,8 @@ LEAK_TAU = 1e-6
 TAIL_CURRENT = 0.5e-6
 E_LEAK = 0.9
 RIPPLE = 0.1
-# Drawn degeneration per side, two 0.35 x 18 um res_xhigh_po in series
-DEGENERATION_R = 265e3
+# Drawn degeneration per side, two 0.69 x 45 um res_xhigh_po_0p69 in series
+DEGENERATION_R = 284e3
 
 # Corner name: (temperature in C, supply in V)
 CORNERS = {"tt": (27.0, 1.8), "ss": (0.0, 1.62), "ff": (85.0, 1.98)}

@@ -186,7 +186,7 @@ def test_ripple_takes_the_larger_deviation(tmp_path, up, down):
     params = dict(RIPPLE, coupling_up=up, coupling_down=down)
     run = run_deck(tmp_path, "ripple.sp", "standin_ripple.spice", params)
     assert_clean(run, "rejection_db")
-    assert run.numbers("rejection_db") == pytest.approx([rejection_db(2e-3)] * 4, abs=0.1)
+    assert run.numbers("rejection_db") == pytest.approx([rejection_db(2e-3)] * 10, abs=0.1)
 
 
 def test_ripple_refuses_a_rest_away_from_eleak(tmp_path):

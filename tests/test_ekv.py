@@ -167,8 +167,8 @@ def test_extraction_sizes_match_schematic(instances, width, length):
 
 def test_degeneration_matches_schematic():
     text = (REPOSITORY / "cells" / "leak_ota.sch").read_text()
-    lengths = [float(value) for value in re.findall(r"res_xhigh_po\.sym\} .*? W=0\.35 L=([0-9.]+)", text)]
+    lengths = [float(value) for value in re.findall(r"res_xhigh_po_0p69\.sym\} .*? L=([0-9.]+)", text)]
     assert len(lengths) == 4
-    # About 7.37 kOhm per um at 0.35 um wide, the kit's nominal
-    per_side = 7.37e3 * (lengths[0] + lengths[1])
+    # About 3.15 kOhm per um at 0.69 um wide, the kit's nominal (one 0.69 x 45 body at tt)
+    per_side = 3.155e3 * (lengths[0] + lengths[1])
     assert per_side == pytest.approx(extract.DEGENERATION_R, rel=0.03)
