@@ -50,8 +50,8 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
    * - S1
      - Ripple rejection and model agreement were only ever run on schematics. A drawn core that adds 45 fF from vmem to VDD gives 25.9 dB at 1.76 pF while every schematic row passes.
      - serious
-     - Every bench whose row asks for extracted transistors runs lif_neuron with the extracted netlists of the three drawn blocks, and a missing extraction fails. The mismatch bench stays on schematics.
-     - Not built yet: the core is not drawn. Listed as pending.
+     - Every bench whose row asks for extracted transistors runs lif_neuron with the extracted netlists of the three drawn blocks, and a missing extraction fails. The mismatch bench was planned to stay on schematics.
+     - The neuron's configuration gives leak_ota, threshold_comparator and refractory_oneshot layout keys, so ``leak``, ``ripple``, ``neuron``, ``ripple_rate`` and every other bench of the neuron simulate their extracted netlists, and a missing extraction fails the run. ``ripple`` at ff_hot on the extracted core printed c_par_ff of 34.8 fF and a worst tone of 31.0 dB. The model's comparison comes with the model. Unlike the plan, ``rest`` runs on the extracted blocks too (T4).
    * - S2
      - Reset at ss, 0 C, with the rail at its 1.52 V ripple trough and 4 uA input. An nfet_01v8 hold device is in weak inversion and cannot sink the input, so vmem can climb to V_thr and spike sticks high.
      - serious
@@ -76,7 +76,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Resting offset on the drawn core. If the extraction wrote a multi-finger device as one device with a multiplier, its fingers would share one mismatch draw, and 3 sigma would grow by about the square root of two while the schematic passes.
      - moderate
      - ``rest`` runs on the extracted blocks. Magic's extraction of the drawn pair and load writes every finger as a device of its own with its own junctions, so each finger takes its own draw.
-     - ``rest`` with 30 samples on the extracted core, see the README's results.
+     - ``rest`` with 30 samples on the extracted core (-4.61 to 6.71 mV at tt), and ``make mc`` with 300 (-4.34 to 6.88 mV).
    * - T5
      - Ripple tones. Only 10 kHz, 100 kHz, 1 MHz and 10 MHz were tested, so a peak between tones, near the loop's bandwidth or the load mirror's pole, would pass unseen.
      - moderate
