@@ -2,7 +2,7 @@
 
 allquietneuron is a leaky integrate-and-fire neuron for mixed-signal neuromorphic chips on SKY130. Its membrane time constant is 1 us, about a thousand times faster than biology, and it holds that while the spike-routing logic next to it shakes the 1.8 V rail. A 2 pF MIM membrane is charged by the input current and leaked back to E_leak by a degenerated OTA of 2 uS. When the membrane crosses V_thr a comparator fires a one-shot, which holds the membrane at V_reset for the refractory period and drives the spike output for exactly that long. A spike-count test mode lets the production tester check the whole neuron with one digital read.
 
-The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset and the one-shot's trip point are all taken against ground, and every current that enters the membrane comes from a source whose gate moves with VDD. Supply ripple therefore reaches the membrane only through junction and overlap capacitance (24 fF against 2 pF in the `ripple` bench at tt), and below the leak loop's unity-gain frequency (159 kHz in the `loop` bench at tt) the loop rejects what is left.
+The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset and the one-shot's trip point are all taken against ground, and every current that enters the membrane comes from a source whose gate moves with VDD. Supply ripple therefore reaches the membrane only through junction and overlap capacitance (37 fF against 2 pF in the `ripple` bench at tt, with the core extracted), and below the leak loop's unity-gain frequency, about 160 kHz, the loop rejects what is left.
 
 ```
             iin (sink)                        test_en (from test_sequencer)
@@ -20,24 +20,30 @@ The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset
 
 ## Results
 
-Every figure below comes from the schematics (xschem leaf cells with junction areas and estimated wire loads, joined by `netlist/lif_neuron.spice`), simulated on the sign-off configuration's corners. They were printed by `signoff sim signoff/neuron.toml BENCH --corner CORNER` runs and again, unchanged, by `signoff run signoff/neuron.toml` in `.ci/run` on a fresh clone of commit f60e82c. None is from an extracted layout or from the model yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The core (leak_ota, threshold_comparator and refractory_oneshot) is drawn, and every bench of the neuron simulates the three blocks' extracted netlists. The bias mirror and the membrane are still schematics (xschem leaf cells with junction areas and estimated wire loads), joined to the core by `netlist/lif_neuron.spice`. `signoff` labels a figure "on the schematic" whenever any block in the run is a schematic, so its tables say that for every row below. All figures come from `signoff run signoff/neuron.toml` in `.ci/run` on a fresh clone of commit 105f83f with an empty HOME. None is from the model, which is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Firing rate at 2 uA | `neuron` | 0.3125 to 1.5625 MHz | 1.069 | 0.911 | 1.275 |
-| Leak time constant, rising and falling | `leak` | 0.6 to 1.6 us | 0.943, 0.935 | 1.156, 1.149 | 0.775, 0.767 |
-| Ripple rejection, worst of 10 k to 10 MHz | `ripple` | 26 dB or more | 36.5 | 36.2 | 36.4 |
-| vmem to VDD capacitance | `ripple` | 80 fF budget | 24.4 fF | 26.3 fF | 22.5 fF |
-| Resting offset, 3 sigma of 30 samples | `rest` | 15 mV (8 mV stretch) | 11.1 | | |
-| Refractory period | `neuron` | 0.3 to 0.8 us | 0.473 | 0.583 | 0.373 |
-| Test-mode count | `testmode` | 8 to 40 | 28 | 23 | 33 |
-| Supply current, rest and firing | `neuron` | 30 uA at tt | 7.8, 8.4 | 8.0, 8.4 | 7.9, 9.5 |
-| Leak loop phase margin | `loop` | 60 deg or more | 86.5 | 87.3 | 85.6 |
-| Rate shift under 1 MHz ripple, 1 uA (stretch) | `ripple_rate` | within 1 % | -0.002 | 0.017 | 0.006 |
-| Reset hold at the ripple trough, 4 uA | `reset_hold` | 20 mV (own row) | 0.8 | 17.7 | 0.5 |
-| Rest level before the input starts | `neuron` | 50 mV (own row) | 0.4 | -2.0 | 3.4 |
+| Firing rate at 2 uA | `neuron` | 0.3125 to 1.5625 MHz | 1.005 | 0.856 | 1.198 |
+| Leak time constant, rising and falling | `leak` | 0.6 to 1.6 us | 0.950, 0.960 | 1.174, 1.184 | 0.780, 0.787 |
+| Leak time constant with the resistors' tempco put back | `leak_tempco` | 0.6 to 1.6 us (own row) | 0.947, 0.957 | 1.231, 1.241 | 0.710, 0.717 |
+| Ripple rejection, worst of ten tones from 10 kHz to 10 MHz | `ripple` | 26 dB or more | 30.9 | 31.0 | 31.0 |
+| vmem to VDD capacitance, extracted core | `ripple` | 80 fF budget | 37.2 fF | 39.6 fF | 34.8 fF |
+| Resting offset, mean and 3 sigma of 30 samples | `rest` | 15 mV (8 mV stretch) | -4.61 to 6.71 | | |
+| Refractory period | `neuron` | 0.3 to 0.8 us | 0.526 | 0.643 | 0.420 |
+| Test-mode count | `testmode` | 8 to 40 | 26 | 22 | 31 |
+| Supply current, rest and firing | `neuron` | 30 uA at tt | 7.8, 8.6 | 8.0, 8.4 | 7.9, 10.2 |
+| Leak loop phase margin | `loop` | 60 deg or more | 84.0 | 85.3 | 82.6 |
+| Rate shift under 1 MHz ripple, 1 uA (stretch) | `ripple_rate` | within 1 % | 0.001 | 0.030 | -0.006 |
+| Reset hold at the ripple trough, 4 uA | `reset_hold` | 20 mV (own row) | 0.8 | 18.2 | 0.5 |
+| Input pin at the ripple trough, 4 uA | `reset_hold` | 0.4 V or more (own row) | 1.00 | 0.71 | 1.33 |
+| Rest level before the input starts | `neuron` | 50 mV (own row) | 1.2 | -1.8 | 5.3 |
 
-The resting offset misses the 8 mV stretch row, mostly from the leak OTA's PMOS load mirror. The model's agreement, the sequencer's logic bench, reset test and flow, and the drawn core are not built yet. Every open item stands in `signoff/pending`, which `make check` prints.
+The supply currents at ss_cold and ff_hot were read from the same run's `neuron` logs, because the row binds at tt only.
+
+The resting offset draws its mismatch on the extracted pair, resistors and load mirror of the leak OTA. Magic's extraction writes every finger as a device of its own with its own junctions and no multiplier (36 devices for the OTA), so each finger takes its own draw, as on silicon. `make mc` (`signoff sim signoff/neuron.toml rest --corner tt --samples 300`), run once on commit 01fd32b, gave -4.34 to 6.88 mV (mean 1.27 mV, sigma 1.87 mV) on the same extracted core, which meets the 8 mV stretch row as well. The attempts that led there are kept in the note Resting offset against the stretch row, in `doc/`.
+
+The model's agreement, the sequencer's logic bench, reset test and flow, `make bist` and the datasheet are not built yet. Every open item stands in `signoff/pending`, which `make check` prints.
 
 ## Sign-off
 
@@ -49,14 +55,15 @@ The test command is `make check`. It runs the Python tests, netlists the leaf ce
 
 | Target | What it does |
 |---|---|
-| `make` | netlists `cells/*.sch` into `build/netlist/` and builds `build/cosim/test_sequencer_cosim.so` |
+| `make` | netlists `cells/*.sch` into `build/netlist/`, draws the core into `build/layout/` and builds `build/cosim/test_sequencer_cosim.so` |
 | `make ekv CORNER=tt\|ss\|ff` | extracts n, mu*Cox and VT0 of nfet_01v8_lvt and pfet_01v8 at the drawn lengths and prints the leak OTA's sizing bounds |
 | `make neuron` | runs the whole neuron at typical |
 | `make corners`, `make mc` | every bench at the three corners, and 300 mismatch samples of the resting offset |
+| `make core` | draws the three core blocks into `build/layout/`, runs their own configurations and renders `doc/layout_*.png` with `layout/render.py` |
 | `make test` | the Python tests |
 | `make symbols` | rewrites the cell symbols from the schematics with xschem's own `make_sym.awk` |
 
-The tools are the ones installed on the design machine: ngspice 45, xschem, Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy and pytest, and the SKY130 PDK under `PDK_ROOT`.
+The tools are the ones installed on the design machine: ngspice 45, xschem, Magic, KLayout's Python module (in `$PYTHON_EXE`, for the pictures only), Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy and pytest, and the SKY130 PDK under `PDK_ROOT`. The whole of `.ci/run` took 1 min 39 s on the run named under Results, and it prints its time at the end.
 
 ## Repository
 
@@ -67,14 +74,27 @@ The tools are the ones installed on the design machine: ngspice 45, xschem, Veri
 | `rtl/` | the test sequencer and its d_cosim wrapper |
 | `benches/` | the system benches run by `signoff`, and `benches/blocks/` with each leaf's own design bench |
 | `ekv/` | EKV parameter extraction and the leak OTA's closed-form bounds |
-| `signoff/` | the configuration, the copied limits and the pending list |
-| `doc/` | design review table and notes on design failures |
-| `tests/` | pytest tests and their cases |
+| `layout/` | Magic Tcl scripts of the drawn core and the KLayout script that renders their pictures |
+| `signoff/` | the four configurations that CI runs, the copied limits and the pending list. `signoff/design/` holds design configurations that CI does not run: the leaf cells' own benches (`blocks.toml`) and the crossings (`crossings.toml`) |
+| `doc/` | design review table, notes on design failures and attempts, the crossings table and layout pictures |
+| `tests/` | pytest tests, their cases and the planted faults |
 
 ## Using the neuron
 
-iin is the input mirror's diode. With nothing but 1 GOhm on it, it idles at 1.07 V at tt and moves with VDD (membrane block bench, `benches/blocks/membrane.sp`), so whatever drives it must be a transistor sink or have 1 GOhm or more of output resistance, because any lower resistance draws current at rest and passes ripple into the membrane. At 4 uA the pin sits at 0.53 V at tt (same bench), and single-device runs put it near 0.2 V at ss, 0 C and a 1.52 V rail, which the sink must tolerate.
+iin is the input mirror's diode, a pfet_01v8_lvt. With nothing but 1 GOhm on it, it idles about a PMOS threshold below VDD and moves with VDD, so whatever drives it must be a transistor sink or have 1 GOhm or more of output resistance, because any lower resistance draws current at rest and passes ripple into the membrane. Even 1 GOhm draws about 1 nA, which puts 0.85 mV of the resting offset at tt. At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (`reset_hold`, in the run named under Results), so a one-transistor sink keeps its headroom.
 
 ## Layout
 
-The core to be drawn is leak_ota, threshold_comparator and refractory_oneshot, each a Magic Tcl script of its own, with a common-centroid input pair and an interdigitated load mirror. It is not drawn yet. Once it is, every bench whose row asks for extracted transistors (`leak`, `ripple`, `neuron`, `ripple_rate` and the model's comparison) runs lif_neuron with the extracted netlists of the three drawn blocks, and a missing extraction fails the run, because only the drawn blocks show the real capacitance from vmem to VDD. The mismatch bench stays on the schematics.
+The core is drawn as three Magic Tcl scripts in `layout/`, one a block, which place the kit's own devices with `magic::gencell` and draw their wires. `make core` runs them into `build/layout/` and checks each block in its own configuration (DRC, LVS, extraction and one row on the block alone, loaded by its next stage). GDS and extracted netlists stay in `build/`.
+
+| Block | Layout | Area | Row on the block alone (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| leak_ota | pair ABBA over BAAB with end dummies, resistors interdigitated with end dummies, load mirror of 16 fingers with shared drains, out on metal2 | 1778 um2 | tau 0.95, 1.17, 0.78 us (`tau`) |
+| threshold_comparator | pair ABBA in one row with dummies, load ABBA, inp on metal1 only | 269 um2 | delay 15.2, 15.5, 14.3 ns (`delay`) |
+| refractory_oneshot | MIM timer, mirror and logic, hold gate in two fingers with vmem on the shared drain, vmem on metal2 | 815 um2 | refractory 0.54, 0.65, 0.43 us (`oneshot`) |
+
+Areas and block figures come from the same CI run as the Results. Every block has its substrate and well ties in guard rings and its ports labelled on metal in the top cell. vmem runs on one metal layer with no VDD line beside or over it, and the extracted capacitance from vmem to VDD and n-well, which the `ripple` bench prints as c_par_ff, is 37.2 fF at tt and 39.6 fF at ss_cold against the 80 fF budget. A planted layout fault, the comparator's mirror via left out, must fail LVS in the comparator's configuration.
+
+![leak_ota](doc/layout_leak_ota.png)
+![threshold_comparator](doc/layout_threshold_comparator.png)
+![refractory_oneshot](doc/layout_refractory_oneshot.png)
