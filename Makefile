@@ -19,7 +19,7 @@ ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
 $(error no kit at PDK_ROOT/PDK ('$(PDK_ROOT)/$(PDK)'): set PDK_ROOT to the folder that holds $(PDK))
 endif
 
-.PHONY: all netlist layouts symbols rtl ekv neuron corners mc core test check clean
+.PHONY: all netlist layouts symbols rtl ekv neuron corners mc core model bist flow datasheet test check clean
 
 all: netlist layouts rtl
 
@@ -84,6 +84,22 @@ corners: all
 
 mc: all
 	signoff sim signoff/neuron.toml rest --corner tt --samples 300
+
+# Model parameters from the extracted core at typical, and the model against the transistors.
+# The parameters that the logic bench uses are copied from this run.
+model: all
+	signoff sim signoff/neuron.toml model --corner tt
+	cp build/signoff/neuron.sim.model/spec/model/tt/model_parameters.txt model/parameters_tt.txt
+
+# Production test at the three corners
+bist: all
+	$(PYTHON) benches/bist.py
+
+# Test sequencer through the stock OpenROAD flow, and a picture of the routed block
+flow:
+	$(PYTHON) flow/flow.py
+	$(PYTHON_EXE) layout/render.py build/flow build/flow/results/sky130hd/test_sequencer/base/6_final.gds
+	cp build/flow/layout_6_final.png doc/flow_test_sequencer.png
 
 test:
 	$(PYTHON) -m pytest -q tests
