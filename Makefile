@@ -101,6 +101,20 @@ flow:
 	$(PYTHON_EXE) layout/render.py build/flow build/flow/results/sky130hd/test_sequencer/base/6_final.gds
 	cp build/flow/layout_6_final.png doc/flow_test_sequencer.png
 
+# Datasheet from whole sign-off runs and the model bench at every corner.
+# signoff sim empties its run folder, so each corner's model run is kept
+# in build/datasheet before the next starts.
+datasheet: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	rm -rf build/datasheet
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/neuron.toml model --corner $$corner || exit 1; \
+	  mkdir -p build/datasheet/model_$$corner; \
+	  cp build/signoff/neuron.sim.model/spec/model/$$corner/command.log build/datasheet/model_$$corner.log || exit 1; \
+	  cp build/signoff/neuron.sim.model/spec/model/$$corner/model_parameters.txt build/datasheet/model_$$corner/ || exit 1; \
+	done
+	$(PYTHON) doc/datasheet.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 

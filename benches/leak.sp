@@ -19,8 +19,11 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
 
 .control
 set num_threads=1
-save v(xneuron.vmem) v(spike)
+save v(xneuron.vmem) v(spike) v(e_leak)
 tran 5n 45u
+
+* step response for the datasheet, kept in the run folder
+wrdata step.dat v(xneuron.vmem) v(e_leak)
 
 meas tran rest_low avg v(xneuron.vmem) from=4u to=5u
 meas tran rest_high avg v(xneuron.vmem) from=24u to=25u

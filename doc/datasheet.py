@@ -1,0 +1,324 @@
+"""Writes doc/datasheet.md and its plots from sign-off runs of the neuron and the drawn blocks."""
+
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
+
+BUILD = ROOT / "build"
+DOC = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BLOCKS = ("leak_ota", "threshold_comparator", "refractory_oneshot")
+MODEL_SWEEP = [0.5e-6 + step * 0.25e-6 for step in range(19)]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# Inputs
+
+def spec_rows(config):
+    """Rows in the order signoff tables them: included files first, then the configuration's own."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = []
+    if "include" in data:
+        rows += tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def read_table(path):
+    """Rows of a signoff table.md as dictionaries keyed by its header."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    return [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|")))) for line in lines[2:]]
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["netlist"]))
+    return values
+
+
+def run_folder(name):
+    folder = BUILD / "signoff" / name
+    for needed in ("spec/values.csv", "spec/table.md", "report.json"):
+        if not (folder / needed).exists():
+            raise DatasheetError(f"no {needed} in {folder}: run signoff run signoff/{name}.toml first")
+    return folder
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "an unknown commit"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+# Figures
+
+def model_log(corner):
+    path = BUILD / "datasheet" / f"model_{corner}.log"
+    if not path.exists():
+        raise DatasheetError(f"no {path}: make datasheet runs the model bench at each corner")
+    return path.read_text()
+
+
+def rates_vs_input(corner):
+    """Transistor and model rates at the model bench's inputs, and both rheobases."""
+    text = model_log(corner)
+    points = []
+    for current in (*model_bench.RATE_INPUTS, model_bench.LOW_INPUT):
+        label = f"{current * 1e6:g}".replace(".", "p")
+        transistor = model_bench.figures(text, f"rate_transistor_mhz_{label}ua", 1)[0]
+        model = model_bench.figures(text, f"rate_model_mhz_{label}ua", 1)[0]
+        points.append((current * 1e6, transistor, model))
+    rheobase_transistor = model_bench.figures(text, "rheobase_transistor_ua", 1)[0]
+    rheobase_model = model_bench.figures(text, "rheobase_model_ua", 1)[0]
+    errors = model_bench.figures(text, "rate_error_pct", 3)
+    return sorted(points), rheobase_transistor, rheobase_model, errors
+
+
+def model_curve(corner):
+    """The model's rate over a finer input sweep, on the corner's own parameters."""
+    folder = BUILD / "datasheet" / f"model_{corner}"
+    if not (folder / "model_parameters.txt").exists():
+        raise DatasheetError(f"no model parameters for {corner} in {folder}")
+    model = model_bench.Model(folder)
+    curve = []
+    for current in MODEL_SWEEP:
+        spikes = model.spikes(16e-6, current=current)
+        rate = model_bench.rate(spikes, 0.0) * 1e-6 if len(spikes) >= 4 else 0.0
+        curve.append((current * 1e6, rate))
+    return curve
+
+
+def ripple_frequencies():
+    text = (ROOT / "benches" / "ripple.sp").read_text()
+    match = re.search(r"set frequencies = \(([^)]*)\)", text)
+    if not match:
+        raise DatasheetError("no frequency list in the ripple bench")
+    return [float(word) for word in match.group(1).split()]
+
+
+# Plots
+
+def plot_rate(path):
+    figure, axes = plot.subplots(figsize=(5.5, 3.6), dpi=100)
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        points, _, _, _ = rates_vs_input(corner)
+        axes.plot([p[0] for p in points], [p[1] for p in points], "o", color=colour, label=f"transistors {corner}")
+        curve = model_curve(corner)
+        axes.plot([c[0] for c in curve], [c[1] for c in curve], "-", color=colour, label=f"model {corner}")
+    axes.set_xlabel("input current (uA)")
+    axes.set_ylabel("firing rate (MHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
+def plot_ripple(path, values):
+    frequencies = ripple_frequencies()
+    figure, axes = plot.subplots(figsize=(5.5, 3.4), dpi=100)
+    for corner in CORNERS:
+        rejection = [value for where, value, _ in values["ripple_rejection"] if where == corner]
+        if len(rejection) != len(frequencies):
+            raise DatasheetError(f"{len(rejection)} ripple tones at {corner}, {len(frequencies)} in the bench")
+        axes.semilogx(frequencies, rejection, "o-", label=corner)
+    axes.axhline(26, color="black", linestyle="--", linewidth=1, label="limit 26 dB")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
+def plot_step(path, step_file):
+    rows = model_bench.read_columns(step_file, 4)
+    window = [row for row in rows if 4e-6 <= row[0] <= 12e-6]
+    figure, axes = plot.subplots(figsize=(5.5, 3.2), dpi=100)
+    axes.plot([row[0] * 1e6 for row in window], [row[3] for row in window], label="E_leak")
+    axes.plot([row[0] * 1e6 for row in window], [row[1] for row in window], label="vmem")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
+# Tables
+
+def fmt(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))) - 1)
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"min {row['min']:g}")
+    if "max" in row:
+        parts.append(f"max {row['max']:g}")
+    return ", ".join(parts)
+
+
+def source(name, netlist):
+    if name.startswith("model"):
+        return "model against the extracted core"
+    if name.startswith("logic_route") or name.startswith("logic_setup") or name.startswith("logic_hold"):
+        return "routed netlist"
+    if name.startswith("logic"):
+        return "RTL"
+    if netlist == "layout":
+        return "extracted layout"
+    return "extracted core, schematic bias and membrane"
+
+
+def electrical_rows(config, folder, run_name):
+    rows = spec_rows(config)
+    table = read_table(folder / "spec" / "table.md")
+    values = read_values(folder / "spec" / "values.csv")
+    if len(table) != len(rows):
+        raise DatasheetError(f"{folder}: {len(table)} table rows against {len(rows)} in {config}")
+    lines = []
+    for row, tabled in zip(rows, table):
+        if tabled["Row"] != row["about"]:
+            raise DatasheetError(f"{folder}: table row '{tabled['Row']}' is not '{row['about']}'")
+        found = values.get(row["name"], [])
+        if not found:
+            lines.append(f"| {row['about']} | {limit_text(row)} | | | | {row.get('unit', '')} | | {run_name} | {tabled['Status']} |")
+            continue
+        numbers = [value for _, value, _ in found]
+        typical = [value for where, value, _ in found if where.startswith("tt")]
+        lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
+            row["about"], limit_text(row), fmt(min(numbers)),
+            ", ".join(fmt(value) for value in typical), fmt(max(numbers)),
+            row.get("unit", ""), source(row["name"], found[0][2]), run_name, tabled["Status"]))
+    return lines
+
+
+def main():
+    neuron = run_folder("neuron")
+    blocks = {cell: run_folder(cell) for cell in BLOCKS}
+    values = read_values(neuron / "spec" / "values.csv")
+    revision = commit()
+
+    plot_rate(DOC / "datasheet_rate.png")
+    plot_ripple(DOC / "datasheet_ripple.png", values)
+    plot_step(DOC / "datasheet_step.png", neuron / "spec" / "leak" / "tt" / "step.dat")
+
+    pins = {where: value for where, value, _ in values.get("input_pin_headroom", [])}
+    counts = {where: value for where, value, _ in values.get("test_mode_count", [])}
+    if set(pins) != set(CORNERS) or set(counts) != set(CORNERS):
+        raise DatasheetError("the input pin or test-mode count is missing at a corner")
+    rheobases = {corner: rates_vs_input(corner)[1:3] for corner in CORNERS}
+
+    electrical = ["| Parameter | Limit | Min | Typ | Max | Unit | From | Run | Status |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+    electrical += electrical_rows("signoff/neuron.toml", neuron, "neuron")
+    for cell, folder in blocks.items():
+        electrical += electrical_rows(f"signoff/{cell}.toml", folder, cell)
+
+    text = f"""# allquietneuron datasheet
+
+allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
+
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at ss_cold and ff_hot through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | ripple of 100 mV peak is rejected by 26 dB or more |
+| iref | input current | 0.5 uA into the pin | bias reference for every current in the neuron |
+| iin | input current | 0 to 4 uA sunk from the pin | see the input drive below |
+| e_leak | input voltage | 0.9 V | resting potential, ground-referenced |
+| v_thr | input voltage | 1.2 V | firing threshold, ground-referenced |
+| v_reset | input voltage | 0.8 V | reset level, ground-referenced |
+| test_en | input, logic | 0 or vdd | high switches on the internal 2 uA test current |
+| spike | output, logic | 0 or vdd | high for the refractory period after each firing, 0.3 us or more |
+
+## Operating conditions
+
+| Corner | Process | vdd | Temperature | R and C |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | 0 C | high |
+| ff_hot | fast | 1.98 V | 85 C | low |
+
+## Electrical characteristics
+
+Min and max are taken over the three corners (and over mismatch samples where the row says so). Typ is the tt value, or the values at tt where a bench prints more than one. The status is the one that the run printed. signoff calls the neuron's figures "on the schematic" because the bias mirror and the membrane are schematics.
+
+{chr(10).join(electrical)}
+
+## Input drive
+
+iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about a PMOS threshold below vdd, following vdd. Whatever drives it must be a transistor sink or have an output resistance of 1 GOhm or more, because a lower resistance draws current at rest and passes supply ripple onto the membrane. Even 1 GOhm draws about 1 nA, which shifts the resting potential by about 0.5 mV. At 4 uA with the rail 100 mV below the corner's, the pin sits at {pins['tt']:.2f} V at tt, {pins['ss_cold']:.2f} V at ss_cold and {pins['ff_hot']:.2f} V at ff_hot (run "neuron", bench `reset_hold`), so a one-transistor sink keeps at least 0.4 V of headroom. The rheobase, the smallest input that fires the neuron, is {rheobases['tt'][0]:.3f} uA at tt, {rheobases['ss_cold'][0]:.3f} uA at ss_cold and {rheobases['ff_hot'][0]:.3f} uA at ff_hot on the transistors (run "model", from a slow input ramp).
+
+## Test mode
+
+1. Hold rst_n of the test sequencer low, then release it, with iin left open (1 GOhm or more).
+2. Pulse start for one clock of the 10 MHz clock. The sequencer raises test_en and busy, which switches on the 2 uA test current.
+3. After 256 clocks, busy falls and done rises. count[7:0] holds the number of spike rising edges seen in the window.
+4. Pass when the count is 8 to 40.
+
+The counts on the transistors with the sequencer in ngspice were {counts['tt']:.0f} at tt, {counts['ss_cold']:.0f} at ss_cold and {counts['ff_hot']:.0f} at ff_hot (run "neuron", bench `testmode`). `make bist` runs the same test at the three corners and prints each count with its verdict.
+
+## Plots
+
+Firing rate against input current. The dots are the transistor neuron with the core extracted, the lines the model on the parameters that its bench took from block benches at the same corner (run "model" and, at tt, run "neuron").
+
+![rate](datasheet_rate.png)
+
+Ripple rejection against frequency, 100 mV peak on vdd, at the three corners (run "neuron", bench `ripple`).
+
+![ripple](datasheet_ripple.png)
+
+Step response of the membrane at tt, E_leak stepped from 0.875 to 0.925 V (run "neuron", bench `leak`).
+
+![step](datasheet_step.png)
+
+Layouts of the drawn core (written by `make core`).
+
+![leak_ota](layout_leak_ota.png)
+![threshold_comparator](layout_threshold_comparator.png)
+![refractory_oneshot](layout_refractory_oneshot.png)
+"""
+    (DOC / "datasheet.md").write_text(text)
+    print(f"wrote {DOC / 'datasheet.md'} from runs on commit {revision}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DatasheetError, model_bench.BenchError) as error:
+        print(f"datasheet: {error}")
+        sys.exit(1)
