@@ -102,9 +102,11 @@ flow:
 	cp build/flow/layout_6_final.png doc/flow_test_sequencer.png
 
 # Datasheet from whole sign-off runs and the model bench at every corner.
+# The commit is noted before the runs, since the datasheet names it.
 # signoff sim empties its run folder, so each corner's model run is kept
 # in build/datasheet before the next starts.
 datasheet: all
+	@mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; } > build/datasheet_commit.txt
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	rm -rf build/datasheet
 	@for corner in tt ss_cold ff_hot; do \

@@ -65,12 +65,14 @@ def run_folder(name):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown commit"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    """The commit that make datasheet noted before its runs, and whether the tree was clean."""
+    path = BUILD / "datasheet_commit.txt"
+    if not path.exists():
+        raise DatasheetError(f"no {path}: run make datasheet, which notes the commit before its runs")
+    lines = path.read_text().split()
+    if len(lines) != 2 or not lines[1].isdigit():
+        raise DatasheetError(f"{path} is not a commit and a count of changed files")
+    return lines[0] + (" with uncommitted changes" if int(lines[1]) else "")
 
 
 # Figures
@@ -216,6 +218,8 @@ def electrical_rows(config, folder, run_name):
             continue
         numbers = [value for _, value, _ in found]
         typical = [value for where, value, _ in found if where.startswith("tt")]
+        if "samples" in row:
+            typical = []
         lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
             row["about"], limit_text(row), fmt(min(numbers)),
             ", ".join(fmt(value) for value in typical), fmt(max(numbers)),
@@ -249,7 +253,7 @@ def main():
 
 allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
 
-This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at ss_cold and ff_hot through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
 
 ## Pins
 
@@ -274,7 +278,7 @@ This file is written by `make datasheet` (`doc/datasheet.py`). Every figure come
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners (and over mismatch samples where the row says so). Typ is the tt value, or the values at tt where a bench prints more than one. The status is the one that the run printed. signoff calls the neuron's figures "on the schematic" because the bias mirror and the membrane are schematics.
+Min and max are taken over the three corners. Typ is the tt value, or the values at tt where a bench prints more than one. For a row judged on mismatch samples, min and max are the mean minus and plus 3 sigma at tt. The status is the one that the run printed. signoff calls the neuron's figures "on the schematic" because the bias mirror and the membrane are schematics.
 
 {chr(10).join(electrical)}
 
@@ -293,7 +297,7 @@ The counts on the transistors with the sequencer in ngspice were {counts['tt']:.
 
 ## Plots
 
-Firing rate against input current. The dots are the transistor neuron with the core extracted, the lines the model on the parameters that its bench took from block benches at the same corner (run "model" and, at tt, run "neuron").
+Firing rate against input current. The dots are the transistor neuron with the core extracted, the lines the model on the parameters that its bench took from block benches at the same corner (run "model").
 
 ![rate](datasheet_rate.png)
 

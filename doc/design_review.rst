@@ -61,7 +61,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Logic bench. A count checked against the spikes that the model produced inside the window misses the synchroniser's two to three clocks of delay. A spike that rises just before the window closes is counted by the reference and not by the sequencer, which happens at a fifth to a third of window ends, so a bench with no tolerance would pass or fail with the analog phase.
      - serious
      - The reference becomes cycle-accurate. It samples the spike on the same clock edges, applies the synchroniser's delay and counts sampled rising edges in cycles 0 to 255, and directed spike trains put edges one cycle either side of each window boundary. The tolerance stays zero.
-     - Not covered yet. The logic bench comes with the model and is listed as pending.
+     - ``logic``, the self-checking bench around the model, whose reference samples the spike on the sequencer's clock edges and counts over its own window, with directed trains one cycle either side of each boundary. The planted logic fault (a window one cycle short) fails it.
    * - T2
      - Input pin at 4 uA, ss_cold and the 1.52 V ripple trough. The pfet_01v8 input mirror left iin near 0.25 V, where a one-transistor sink is at the edge of triode and its current follows the rail. No bench reached the case.
      - moderate
@@ -71,7 +71,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Model below 1 uA. The degenerated pair is nearly piecewise linear, so near V_thr it sinks more than a tanh with the same Gm, and a tanh model fires below the real rheobase and runs 10 to 17% fast at 0.6 uA.
      - moderate
      - The model takes the drawn OTA's current against vmem - E_leak from a DC sweep at the same corner, C from the whole vmem node and the comparator's delay at the neuron's own slope, and it is compared with the transistors below 1 uA too.
-     - Not covered yet. The model and its command bench come next and are listed as pending.
+     - ``model``, which takes the leak from a DC sweep of the whole vmem node on the extracted core and prints the error at 0.6 uA and both rheobases beside the three rows.
    * - T4
      - Resting offset on the drawn core. If the extraction wrote a multi-finger device as one device with a multiplier, its fingers would share one mismatch draw, and 3 sigma would grow by about the square root of two while the schematic passes.
      - moderate

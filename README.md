@@ -45,6 +45,16 @@ The resting offset draws its mismatch on the extracted pair, resistors and load 
 
 The model's agreement, the sequencer's logic bench, reset test and flow, `make bist` and the datasheet are not built yet. Every open item stands in `signoff/pending`, which `make check` prints.
 
+## Model and logic
+
+The model (`model/lif_model.sv`) is real-number SystemVerilog. The membrane integrates C dV/dt = I_in + I_test + I_leak(V - E_leak) in steps of 0.25 ns, where I_leak is the current into vmem from every block, read from a DC sweep of the whole vmem node with the core extracted. Because the sweep is the drawn OTA's own transfer, the degenerated pair's nearly piecewise-linear saturation is carried as it is, and the model does not fire below the transistors' rheobase, as a tanh with the small-signal Gm would. C is the whole node, Gm times the neuron's own leak tau. Once V has stayed at or above the comparator's trip point for its delay, taken with vmem ramped at the neuron's own slope at 1 uA, spike rises and V is held at the one-shot's reset level for the refractory period.
+
+The model bench (`model/model_bench.py`, the `model` bench of `signoff/neuron.toml`) runs those block benches at the corner it is given through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the model's parameters, then runs the model and the transistor neuron at 1, 2 and 4 uA and at 0.6 uA, and both on a slow input ramp for their rheobases. It prints rate_error_pct three times, the error at 0.6 uA and both rheobases.
+
+The model runs in Icarus Verilog 13 (`iverilog -g2012`), which carries `real` through module ports and reads the parameter file with `$fgets` and `$sscanf`. Verilator was not used for the model because it needs a C++ build for each run and gives nothing here that Icarus does not. Icarus 13 cannot pass a parameter into a child's `parameter string`, so the file name is an untyped parameter.
+
+The logic bench (`tb/logic_bench.sv`) drives the model's spike into test_sequencer and checks every count against a cycle-accurate reference that samples the spike on the same clock edges and counts sampled rising edges over the sequencer's own window, with no tolerance. The reset test (`tb/reset_bench.sv`) starts the sequencer from unknown state and counts unknown output bits after reset. `flow/flow.py` runs the kit's stock OpenROAD flow on sky130hd at 10 MHz with its slow and fast corners, then times the routed block one corner at a time with a 5% derate in OpenROAD.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, which simulates the benches over the corners and mismatch and holds each figure to the specification's limits (`signoff help`). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN, which is not a sign-off.
@@ -60,10 +70,14 @@ The test command is `make check`. It runs the Python tests, netlists the leaf ce
 | `make neuron` | runs the whole neuron at typical |
 | `make corners`, `make mc` | every bench at the three corners, and 300 mismatch samples of the resting offset |
 | `make core` | draws the three core blocks into `build/layout/`, runs their own configurations and renders `doc/layout_*.png` with `layout/render.py` |
+| `make model` | the model bench at tt on the extracted core, and a fresh copy of its parameters in `model/parameters_tt.txt` for the logic bench |
+| `make bist` | the production test (test mode with the sequencer) at the three corners, each count with its verdict against 8 to 40 |
+| `make flow` | the sequencer through the stock OpenROAD flow, and `doc/flow_test_sequencer.png` |
+| `make datasheet` | runs every configuration and the model bench at each corner, then writes `doc/datasheet.md` and its plots with `doc/datasheet.py` |
 | `make test` | the Python tests |
 | `make symbols` | rewrites the cell symbols from the schematics with xschem's own `make_sym.awk` |
 
-The tools are the ones installed on the design machine: ngspice 45, xschem, Magic, KLayout's Python module (in `$PYTHON_EXE`, for the pictures only), Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy and pytest, and the SKY130 PDK under `PDK_ROOT`. The whole of `.ci/run` took 1 min 39 s on the run named under Results, and it prints its time at the end.
+The tools are the ones installed on the design machine: ngspice 45, xschem, Magic, Icarus Verilog 13, OpenROAD with its flow in `FLOW_HOME`, KLayout's Python module (in `$PYTHON_EXE`, for the pictures only), Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 PDK under `PDK_ROOT`. The whole of `.ci/run` took 1 min 39 s on the run named under Results, and it prints its time at the end.
 
 ## Repository
 
@@ -72,6 +86,9 @@ The tools are the ones installed on the design machine: ngspice 45, xschem, Magi
 | `cells/` | xschem leaf schematics and symbols: bias_mirror, leak_ota, membrane, threshold_comparator, refractory_oneshot |
 | `netlist/` | `lif_neuron.spice`, the hand-written top |
 | `rtl/` | the test sequencer and its d_cosim wrapper |
+| `model/` | the real-number model, its rate bench and the model bench that takes its parameters from the extracted core |
+| `tb/` | the sequencer's self-checking logic bench around the model, and its reset test |
+| `flow/` | the OpenROAD flow script, its configuration, SDC and corner timing |
 | `benches/` | the system benches run by `signoff`, and `benches/blocks/` with each leaf's own design bench |
 | `ekv/` | EKV parameter extraction and the leak OTA's closed-form bounds |
 | `layout/` | Magic Tcl scripts of the drawn core and the KLayout script that renders their pictures |
