@@ -26,8 +26,7 @@ module logic_bench;
 
     assign spike = directed ? directed_spike : model_spike;
 
-    // Icarus 13 binds a string parameter of the model to a literal only, not
-    // to a parameter of this module. The path is from the project's root.
+    // typical parameters written by make model, path from the project's root
     lif_model #(.PARAMETERS("model/parameters_tt.txt")) neuron (
         .i_in    (i_in),
         .test_en (test_en),
