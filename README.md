@@ -20,7 +20,7 @@ The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset
 
 ## Results
 
-The core (leak_ota, threshold_comparator and refractory_oneshot) is drawn, and every bench of the neuron simulates the three blocks' extracted netlists. The bias mirror and the membrane are still schematics (xschem leaf cells with junction areas and estimated wire loads), joined to the core by `netlist/lif_neuron.spice`. `signoff` labels a figure "on the schematic" whenever any block in the run is a schematic, so its tables say that for every row below. All figures come from `signoff run signoff/neuron.toml` in `.ci/run` on a fresh clone of commit 105f83f with an empty HOME. None is from the model, which is not built yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The core (leak_ota, threshold_comparator and refractory_oneshot) is drawn, and every bench of the neuron simulates the three blocks' extracted netlists. The bias mirror and the membrane are still schematics (xschem leaf cells with junction areas and estimated wire loads), joined to the core by `netlist/lif_neuron.spice`. `signoff` labels a figure "on the schematic" whenever any block in the run is a schematic, so its tables say that for every row below. All figures come from `signoff run signoff/neuron.toml` in `.ci/run` on a fresh clone of commit 217b6fa with an empty HOME, where all four configurations ended in SIGNOFF PASS. The model's figures compare the model with the transistor neuron on the same extracted core. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -38,12 +38,19 @@ The core (leak_ota, threshold_comparator and refractory_oneshot) is drawn, and e
 | Reset hold at the ripple trough, 4 uA | `reset_hold` | 20 mV (own row) | 0.8 | 18.2 | 0.5 |
 | Input pin at the ripple trough, 4 uA | `reset_hold` | 0.4 V or more (own row) | 1.00 | 0.71 | 1.33 |
 | Rest level before the input starts | `neuron` | 50 mV (own row) | 1.2 | -1.8 | 5.3 |
+| Model against transistors at 1, 2 and 4 uA | `model` | within 10 % | -1.11, -1.07, -2.63 | | |
+| Model against transistors at 0.6 uA | `model` | printed only | -4.71 | | |
+| Rheobase, transistors and model | `model` | printed only | 0.497, 0.499 uA | | |
+| Refractory period the model takes from its block bench | `model` | 0.3 to 0.8 us (own row) | 0.553 | | |
+| Logic bench failures | `logic` | 0 | 0 | | |
+| Unknown outputs after reset | `reset` | 0 | 0 | | |
+| Route violations, setup slack (slow), hold slack (fast), 5% derate | `flow` | 0, 0 ns or more | 0, 95.9 ns, 0.164 ns | | |
 
-The supply currents at ss_cold and ff_hot were read from the same run's `neuron` logs, because the row binds at tt only.
+The supply currents at ss_cold and ff_hot were read from the same run's `neuron` logs, because the row binds at tt only. The model, logic and flow rows bind at tt or have no corner. The model's agreement at the other corners is in the datasheet.
 
 The resting offset draws its mismatch on the extracted pair, resistors and load mirror of the leak OTA. Magic's extraction writes every finger as a device of its own with its own junctions and no multiplier (36 devices for the OTA), so each finger takes its own draw, as on silicon. `make mc` (`signoff sim signoff/neuron.toml rest --corner tt --samples 300`), run once on commit 01fd32b, gave -4.34 to 6.88 mV (mean 1.27 mV, sigma 1.87 mV) on the same extracted core, which meets the 8 mV stretch row as well. The attempts that led there are kept in the note Resting offset against the stretch row, in `doc/`.
 
-The model's agreement, the sequencer's logic bench, reset test and flow, `make bist` and the datasheet are not built yet. Every open item stands in `signoff/pending`, which `make check` prints.
+`signoff/pending` is empty: every row of the specification is met, the stretch rows too. Four planted faults are caught in CI: the input mirror in regular VT (input_pin_headroom), the one-shot's bias at four units (model_refractory, a figure the model prints), the sequencer's window one cycle short (logic_bench) and the comparator's mirror via left out (LVS). `make bist` on the same fresh clone gave 26, 22 and 31 at tt, ss_cold and ff_hot, all PASS, and `make datasheet` there wrote `doc/datasheet.md` with its plots.
 
 ## Model and logic
 
@@ -77,7 +84,7 @@ The test command is `make check`. It runs the Python tests, netlists the leaf ce
 | `make test` | the Python tests |
 | `make symbols` | rewrites the cell symbols from the schematics with xschem's own `make_sym.awk` |
 
-The tools are the ones installed on the design machine: ngspice 45, xschem, Magic, Icarus Verilog 13, OpenROAD with its flow in `FLOW_HOME`, KLayout's Python module (in `$PYTHON_EXE`, for the pictures only), Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 PDK under `PDK_ROOT`. The whole of `.ci/run` took 1 min 39 s on the run named under Results, and it prints its time at the end.
+The tools are the ones installed on the design machine: ngspice 45, xschem, Magic, Icarus Verilog 13, OpenROAD with its flow in `FLOW_HOME`, KLayout's Python module (in `$PYTHON_EXE`, for the pictures only), Verilator (through `ngspice vlnggen`), Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 PDK under `PDK_ROOT`. The whole of `.ci/run` took 3 min 40 s on the run named under Results, and it prints its time at the end.
 
 ## Repository
 

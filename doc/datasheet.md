@@ -2,7 +2,7 @@
 
 allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
 
-This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit 9cb8bc9: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit 217b6fa: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
 
 ## Pins
 
