@@ -89,9 +89,9 @@ def rates_vs_input(corner):
     text = model_log(corner)
     points = []
     for current in (*model_bench.RATE_INPUTS, model_bench.LOW_INPUT):
-        label = f"{current * 1e6:g}".replace(".", "p")
-        transistor = model_bench.figures(text, f"rate_transistor_mhz_{label}ua", 1)[0]
-        model = model_bench.figures(text, f"rate_model_mhz_{label}ua", 1)[0]
+        label = model_bench.rate_label(current)
+        transistor = model_bench.figures(text, f"rate_transistor_mhz_{label}", 1)[0]
+        model = model_bench.figures(text, f"rate_model_mhz_{label}", 1)[0]
         points.append((current * 1e6, transistor, model))
     rheobase_transistor = model_bench.figures(text, "rheobase_transistor_ua", 1)[0]
     rheobase_model = model_bench.figures(text, "rheobase_model_ua", 1)[0]

@@ -126,12 +126,12 @@ def zero_crossing(dv, current):
     raise BenchError("the current into vmem never falls through zero")
 
 
-def first_crossing(times, values, level, start=0.0):
-    for index in range(1, len(times)):
-        if times[index] > start and values[index - 1] < level <= values[index]:
-            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return times[index - 1] + fraction * (times[index] - times[index - 1])
-    raise BenchError(f"no rise through {level:.4g} after {start:.4g} s")
+def first_edge(edges, start, what):
+    """The first edge after start."""
+    for edge in edges:
+        if edge > start:
+            return edge
+    raise BenchError(f"no rising edge of {what} after {start:.4g}")
 
 
 def ramp_current(time):
@@ -141,6 +141,11 @@ def ramp_current(time):
 def tail_current(current):
     """The larger of the two saturated ends of the leak sweep."""
     return max(current[0], -current[-1])
+
+
+def rate_label(current):
+    """Figure-name suffix for an input current, 0.6e-6 giving 0p6ua."""
+    return f"{current * 1e6:g}".replace(".", "p") + "ua"
 
 
 def error_pct(model, transistor):
@@ -271,7 +276,8 @@ wrdata trip.dat v(fire)
 .endc"""
     simulator.run("trip", "comparator trip point", body)
     rows = read_columns(simulator.folder / "trip.dat", 2)
-    return first_crossing([row[0] for row in rows], [row[1] for row in rows], half)
+    return first_edge(rising_edges([row[0] for row in rows], [row[1] for row in rows], half), 0.0,
+                      "the comparator's output")
 
 
 def comparator_delay(simulator, v_trip, slope):
@@ -285,11 +291,7 @@ vramp ramp_source 0 pwl(0 {start:.5f} 1u {start:.5f} {1e-6 + ramp_time:.4e} {sta
 rramp ramp_source vmem 1k
 rinput iin 0 1G
 rtest test_en 0 1k
-xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xleak vdd 0 ileak e_leak vmem vmem leak_ota
-xmembrane vdd 0 iin itest test_en vmem membrane
-xcomparator vdd 0 icomp vmem v_thr fire threshold_comparator
-xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
+{NEURON_BLOCKS}
 .control
 tran 0.5n {1e-6 + ramp_time:.4e}
 meas tran crossing when v(vmem)={v_trip:.5f} rise=1 from=1u
@@ -425,9 +427,8 @@ def main():
             transistor = rate(transistor_spikes(simulator, f"rate_{index}", source, stop), INPUT_DELAY)
             predicted = rate(model.spikes(run_time(current_in), current=current_in), 0.0)
             error = error_pct(predicted, transistor)
-            label = f"{current_in * 1e6:g}"
-            print(f"rate_transistor_mhz_{label.replace('.', 'p')}ua = {transistor * 1e-6:.5g}")
-            print(f"rate_model_mhz_{label.replace('.', 'p')}ua = {predicted * 1e-6:.5g}")
+            print(f"rate_transistor_mhz_{rate_label(current_in)} = {transistor * 1e-6:.5g}")
+            print(f"rate_model_mhz_{rate_label(current_in)} = {predicted * 1e-6:.5g}")
             if current_in in RATE_INPUTS:
                 print(f"rate_error_pct = {error:.4g}")
             else:
@@ -435,15 +436,12 @@ def main():
 
         # Rheobase from a slow input ramp, first spike in each
         source = f"pwl(0 {RAMP_START:.4e} {RAMP_DELAY:.3e} {RAMP_START:.4e} {RAMP_STOP:.3e} {ramp_current(RAMP_STOP):.4e})"
-        edges = [edge for edge in transistor_spikes(simulator, "ramp", source, RAMP_STOP) if edge > RAMP_DELAY]
-        if not edges:
-            raise BenchError("the transistor neuron did not fire on the input ramp")
-        print(f"rheobase_transistor_ua = {ramp_current(edges[0]) * 1e6:.4g}")
-        model_edges = [edge for edge in model.spikes(RAMP_STOP, current=RAMP_START, slope=RAMP_SLOPE,
-                                                     delay=RAMP_DELAY) if edge > RAMP_DELAY]
-        if not model_edges:
-            raise BenchError("the model did not fire on the input ramp")
-        print(f"rheobase_model_ua = {ramp_current(model_edges[0]) * 1e6:.4g}")
+        first = first_edge(transistor_spikes(simulator, "ramp", source, RAMP_STOP), RAMP_DELAY,
+                           "spike on the transistor neuron's input ramp")
+        print(f"rheobase_transistor_ua = {ramp_current(first) * 1e6:.4g}")
+        first = first_edge(model.spikes(RAMP_STOP, current=RAMP_START, slope=RAMP_SLOPE, delay=RAMP_DELAY),
+                           RAMP_DELAY, "spike on the model's input ramp")
+        print(f"rheobase_model_ua = {ramp_current(first) * 1e6:.4g}")
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}")
         return 1
