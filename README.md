@@ -105,7 +105,7 @@ The tools are the ones installed on the design machine: ngspice 45, xschem, Magi
 
 ## Using the neuron
 
-iin is the input mirror's diode, a pfet_01v8_lvt. With nothing but 1 GOhm on it, it idles about a PMOS threshold below VDD and moves with VDD, so whatever drives it must be a transistor sink or have 1 GOhm or more of output resistance, because any lower resistance draws current at rest and passes ripple into the membrane. Even 1 GOhm draws about 1 nA, which puts 0.85 mV of the resting offset at tt. At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (`reset_hold`, in the run named under Results), so a one-transistor sink keeps its headroom.
+iin is the input mirror's diode, a pfet_01v8_lvt. With nothing but 1 GOhm on it, it idles about a PMOS threshold below VDD and moves with VDD, so whatever drives it must be a transistor sink or have 1 GOhm or more of output resistance, because any lower resistance draws current at rest and passes ripple into the membrane. Even 1 GOhm draws about 1 nA, which puts 0.85 mV of the resting offset at tt (the `rest` deck with mismatch off, run once by hand with iin at 1 GOhm and left open, on the schematics before the core was drawn; see the note Resting offset against the stretch row). At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (`reset_hold`, in the run named under Results), so a one-transistor sink keeps its headroom.
 
 ## Layout
 

@@ -59,7 +59,7 @@ Min and max are taken over the three corners. Typ is the tt value, or the values
 
 ## Input drive
 
-iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about a PMOS threshold below vdd, following vdd. Whatever drives it must be a transistor sink or have an output resistance of 1 GOhm or more, because a lower resistance draws current at rest and passes supply ripple onto the membrane. Even 1 GOhm draws about 1 nA, which shifts the resting potential by about 0.5 mV. At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (run "neuron", bench `reset_hold`), so a one-transistor sink keeps at least 0.4 V of headroom. The rheobase, the smallest input that fires the neuron, is 0.497 uA at tt, 0.495 uA at ss_cold and 0.490 uA at ff_hot on the transistors (run "model", from a slow input ramp).
+iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about a PMOS threshold below vdd, following vdd. Whatever drives it must be a transistor sink or have an output resistance of 1 GOhm or more, because a lower resistance draws current at rest and passes supply ripple onto the membrane. Even 1 GOhm draws about 1 nA, which shifts the resting potential by about 0.5 mV against the 2 uS leak (a hand estimate, not a run). At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (run "neuron", bench `reset_hold`), so a one-transistor sink keeps at least 0.4 V of headroom. The rheobase, the smallest input that fires the neuron, is 0.497 uA at tt, 0.495 uA at ss_cold and 0.490 uA at ff_hot on the transistors (run "model", from a slow input ramp).
 
 ## Test mode
 
