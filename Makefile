@@ -50,7 +50,7 @@ core: netlist $(LAYOUTS)
 
 # Each script runs in a clean folder of its own, because Magic refuses to write
 # GDS over an older copy of the cell.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$* $@
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null

@@ -17,3 +17,24 @@ rreference iref vss 1G
 vlogic logic_supply vss {vdd}
 xbuffer spike vss vss logic_supply logic_supply spike_buffered sky130_fd_sc_hd__buf_1
 .ends bench_spike_load
+
+* Leak trim code, one kit buffer a bit on the neuron's own rail, so that ripple
+* reaches the trim switches' gates as it will from a register on the chip.
+* Each buffer's input follows either the rail or ground, by the bit of code.
+.subckt bench_leak_trim vdd vss trim4 trim3 trim2 trim1 trim0 code=22
+.param bit4 = {floor(code / 16)}
+.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit0 = {code - 2 * floor(code / 2)}
+bbit4 in4 vss v = {bit4} * v(vdd, vss)
+bbit3 in3 vss v = {bit3} * v(vdd, vss)
+bbit2 in2 vss v = {bit2} * v(vdd, vss)
+bbit1 in1 vss v = {bit1} * v(vdd, vss)
+bbit0 in0 vss v = {bit0} * v(vdd, vss)
+xbuffer4 in4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbuffer3 in3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbuffer2 in2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbuffer1 in1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbuffer0 in0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+.ends bench_leak_trim
