@@ -14,7 +14,7 @@ C {devices/iopin.sym} -560 -340 0 0 {name=p6 lab=v_reset}
 C {devices/opin.sym} -540 -300 0 0 {name=p7 lab=spike}
 
 T {bias mirror} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M1 L=2 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -510 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l3 sig_type=std_logic lab=ibias}
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 340 -510 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -480 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 340 -450 0 0 {name=l11 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 340 -480 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {M1 diode 4/2 lvt: V_SG near 0.6 V at 0.5 uA, so the bias sink on ibias keeps its headroom at ss, 0 C. M2 2/2 charges the ramp at 0.25 uA} 420 -540 0 0 0.2 0.2 {}
+T {M1 diode 4/2 lvt in two 2/2 fingers, the copy M2 one more: V_SG near 0.6 V at 0.5 uA, so the bias sink on ibias keeps its headroom at ss, 0 C. Equal fingers keep the 1:2 ratio off the model bin edge at 4 um} 420 -540 0 0 0.2 0.2 {}
 T {M3 0.5/2 lvt: about 60 nA trip load, an eighth of the bias to save supply} 420 -500 0 0 0.2 0.2 {}
 
 T {timer} 0 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -280 0 0 {name=C1 model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -280 0 0 {name=C1 model=cap_mim_m3_1 W=9.63 L=9.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -310 0 0 {name=l13 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -280 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 340 -310 0 0 {name=l21 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 300 -280 0 0 {name=l22 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 340 -250 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {C1 10.25 x 10.25: 0.22 pF, with M5 gate the ramp reaches the 0.63 V trip 0.45 us after fire falls} 420 -340 0 0 0.2 0.2 {}
+T {C1 9.63 x 9.63: 0.19 pF, with M5 gate the ramp reaches the 0.63 V trip about 0.45 us after fire falls, the period centred in its 0.3 to 0.8 us window with the unit-finger mirror} 420 -340 0 0 0.2 0.2 {}
 T {M4 1/0.15: empties C1 in a few ns against the 0.5 uA charge} 420 -300 0 0 0.2 0.2 {}
 T {M5 1/4: trips where it sinks the load current, set by the NMOS threshold and not by VDD} 420 -280 0 0 0.2 0.2 {}
 

@@ -3,6 +3,7 @@
 drc off
 snap internal
 load threshold_comparator -silent
+source [file join [file dirname [info script]] draw.tcl]
 
 # Helpers
 # place puts a kit device with the lower left corner of its cell at (x, y)
@@ -12,40 +13,6 @@ proc place {name device x y args} {
     select cell $name
     move to ${x}um ${y}um
     select clear
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# via1 with its metal stretched along the wire, v (vertical) or h
-proc via {x y {direction v}} {
-    if {$direction eq "v"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# tap ring on li along the rectangle's centre line, drawn as the kit's guard ring
-proc ring {x0 y0 x1 y1 contact diffusion} {
-    set h 0.085
-    foreach {a b c d vertical} [list $x0 $y0 $x1 $y0 0  $x0 $y1 $x1 $y1 0  $x0 $y0 $x0 $y1 1  $x1 $y0 $x1 $y1 1] {
-        rect locali [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
-        rect $diffusion [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
-        if {$vertical} {
-            rect $contact [expr {$a - $h}] [expr {$b + 0.3}] [expr {$c + $h}] [expr {$d - 0.3}]
-        } else {
-            rect $contact [expr {$a + 0.3}] [expr {$b - $h}] [expr {$c - 0.3}] [expr {$d + $h}]
-        }
-    }
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
 }
 
 # Input pair, ABBA with dummies
