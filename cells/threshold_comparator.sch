@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {M1: 2/2 diode for the 1 uA from the bias mirror} -100 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=M2 L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=M2 L=2 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 270 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 430 300 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 470 330 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 300 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {M2: 8/2 tail, 4.7 uA from the 1 uA diode, for 13 ns at 1 V/us} 400 370 0 0 0.2 0.2 {}
+T {M2: 8/2 tail in four 2/2 fingers, the M1 diode a fifth in the same diffusion: 4 uA from the 1 uA diode, for about 15 ns at 1 V/us} 400 370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=M11 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 0 {name=l41 sig_type=std_logic lab=vdd}
@@ -106,3 +106,26 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l62 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {M15, M16: 2/0.15 and 1/0.15, drives the one-shot's fire input} 1550 370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M17 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 0 {name=l101 sig_type=std_logic lab=first_stage}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 130 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 100 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 100 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2070 70 0 0 {name=l105 sig_type=std_logic lab=first_stage}
+C {devices/lab_pin.sym} 2030 100 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2070 130 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2070 100 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {M17, M18: the pair's end dummies, off, in the pair's own diffusion, so the inp fingers see the same neighbours as the inn fingers} 1850 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -100 0 0 {name=M19 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -130 0 0 {name=l109 sig_type=std_logic lab=first_stage}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -70 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -100 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -100 0 0 {name=M20 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2070 -130 0 0 {name=l113 sig_type=std_logic lab=first_stage}
+C {devices/lab_pin.sym} 2030 -100 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2070 -70 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2070 -100 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {M19, M20: the load's end dummies, off, in the load's own diffusion} 1850 -200 0 0 0.2 0.2 {}
