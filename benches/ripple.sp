@@ -1,10 +1,13 @@
-* ripple: resting potential against 100 mV of supply ripple, 10 kHz to 10 MHz
+* ripple: resting potential against 100 mV of supply ripple, 10 kHz to 10 MHz and a 30 kHz square
 .include netlist/lif_neuron.spice
 .include benches/references.spice
 
-* supply: DC until 5 us, then a 100 mV peak sine
-.param ripple_frequency=10e3
-vdd vdd 0 dc {vdd} ac 0 sin({vdd} 0.1 {ripple_frequency} 5u)
+* supply: DC until 5 us, then a 100 mV peak sine, or a 100 mV peak square with 2 ns
+* edges built from one step up and a train of steps down twice as tall
+.param ripple_frequency=10e3 sine_amplitude=0.1 square_amplitude=0 square_period={1 / 30e3}
+vdd vdd square_top dc {vdd} ac 0 sin({vdd} {sine_amplitude} {ripple_frequency} 5u)
+vsquare_up square_top square_bottom pulse(0 {square_amplitude} 5u 2n 2n 1 2)
+vsquare_down square_bottom 0 pulse(0 {-2 * square_amplitude} {5u + square_period / 2} 2n 2n {square_period / 2 - 2n} {square_period})
 xreferences 0 iref v_thr v_reset bench_references
 xload 0 spike bench_spike_load
 
@@ -66,5 +69,29 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   let rejection = 20 * log10(0.1 / deviation)
   echo "rejection_db = $&rejection"
 end
+
+* supply steps from the logic: two periods of the square, whose edges couple
+* straight through C_par before the leak loop can act
+alterparam sine_amplitude=0
+alterparam square_amplitude=0.1
+reset
+tran 5n 75u 0 5n
+meas tran rest_square avg v(xneuron.vmem) from=3u to=5u
+meas tran high_square max v(xneuron.vmem) from=5u to=75u
+meas tran low_square min v(xneuron.vmem) from=5u to=75u
+meas tran rail_high max v(vdd) from=5u to=75u
+meas tran rail_low min v(vdd) from=5u to=75u
+meas tran spike_square max v(spike) from=1u to=75u
+if spike_square > 0.8
+  echo "ripple: the neuron fired under the square"
+  quit 1
+end
+if abs(rail_high - rail_low - 0.2) > 0.005
+  echo "ripple: the square spans $&rail_low to $&rail_high V"
+  quit 1
+end
+let deviation_square = (high_square - low_square) / 2 + abs((high_square + low_square) / 2 - rest_square)
+let rejection_square = 20 * log10(0.1 / deviation_square)
+echo "rejection_db = $&rejection_square"
 .endc
 .end

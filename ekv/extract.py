@@ -31,6 +31,20 @@ RIPPLE = 0.1
 # Drawn degeneration per side, two 0.69 x 45 um res_xhigh_po_0p69 in series
 DEGENERATION_R = 284e3
 
+# Leak trim: the drawn range of R against the untrimmed R, code 31 to code 0
+TRIM_SPAN = (0.72, 1.75)
+
+# The membrane's four MIM units and one degeneration body, simulated at each
+# corner's resistor and capacitor section of the kit's library
+MIM_SIDE = 15.64
+MIM_UNITS = 4
+STRIP_LENGTH = 45.0
+PASSIVE_SECTIONS = {"tt": "tt", "ss": "hh", "ff": "ll"}
+
+# res_xhigh_po's temperature coefficient about 25 C, which ngspice drops
+XHIGH_PO_TC1 = -2.47e-3
+XHIGH_PO_TC2 = 2.7e-6
+
 # Corner name: (temperature in C, supply in V)
 CORNERS = {"tt": (27.0, 1.8), "ss": (0.0, 1.62), "ff": (85.0, 1.98)}
 
@@ -295,6 +309,32 @@ def leak_bounds(pair, load, ut, vdd):
                       vs_pair, vgs_pair, tail_headroom, vsg_load, rail, drain_headroom)
 
 
+@dataclass
+class TrimNeed:
+    membrane_c: float
+    strip_ratio: float
+    tempco_factor: float
+    untrimmed_r: float
+    needed_r: float
+    factor: float
+
+
+def tempco_factor(temperature_c):
+    delta = temperature_c - 25.0
+    return 1.0 + XHIGH_PO_TC1 * delta + XHIGH_PO_TC2 * delta * delta
+
+
+def trim_need(pair, ut, membrane_c, strip_ratio, temperature_c):
+    """R a side that brings tau to its target at this corner, against the untrimmed R there."""
+    gm_pair = ekv_gm(TAIL_CURRENT / 2.0, pair.n, pair.beta, ut)
+    needed_r = (LEAK_TAU / membrane_c - 1.0 / gm_pair) / pair.n
+    if needed_r <= 0:
+        raise FitError(f"pair gm of {gm_pair * 1e6:.2f} uS cannot reach tau {LEAK_TAU * 1e6:g} us")
+    factor = tempco_factor(temperature_c)
+    untrimmed_r = DEGENERATION_R * strip_ratio * factor
+    return TrimNeed(membrane_c, strip_ratio, factor, untrimmed_r, needed_r, needed_r / untrimmed_r)
+
+
 # Simulation
 
 def write_deck(device, corner, directory):
@@ -367,9 +407,64 @@ def simulate(device, corner, directory):
     return data
 
 
+def passive_deck(corner, directory):
+    """One degeneration body at 1 V and the membrane charged by 1 uA for 1 us."""
+    temperature, _ = CORNERS[corner]
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise SimulationError(f"no model library at {library}")
+    mim = f"sky130_fd_pr__cap_mim_m3_1 W={MIM_SIDE:g} L={MIM_SIDE:g} MF=1"
+    deck = [
+        f"* leak passives at the {corner} corner's resistor and capacitor section",
+        f".lib {library} {PASSIVE_SECTIONS[corner]}",
+        f".temp {temperature:g}",
+        "Vr top 0 1",
+        f"Xr top 0 0 sky130_fd_pr__res_xhigh_po_0p69 L={STRIP_LENGTH:g}",
+        "Ic 0 plate 1u",
+        *[f"Xc{unit} plate 0 {mim}" for unit in range(MIM_UNITS)],
+        ".control",
+        "set num_threads=1",
+        "tran 10n 1u 0 10n uic",
+        "meas tran plate_end find v(plate) at=1u",
+        "meas tran strip_current find i(Vr) at=1u",
+        "let strip_r = -1 / strip_current",
+        "let membrane_c = 1e-6 * 1e-6 / plate_end",
+        "echo \"strip_r = $&strip_r\"",
+        "echo \"membrane_c = $&membrane_c\"",
+        ".endc",
+        ".end",
+    ]
+    path = directory / "passives.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def simulate_passives(corner, directory):
+    directory.mkdir(parents=True, exist_ok=True)
+    deck = passive_deck(corner, directory)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=directory)
+    (directory / "passives.log").write_text(result.stdout + result.stderr)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in ("strip_r", "membrane_c"):
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise SimulationError(f"unreadable {line!r} in {directory / 'passives.log'}") from None
+    if result.returncode != 0 or sorted(values) != ["membrane_c", "strip_r"]:
+        raise SimulationError(f"ngspice gave no passives, see {directory / 'passives.log'}")
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise SimulationError(f"passives out of range: {values}")
+    return values["strip_r"], values["membrane_c"]
+
+
 # Report
 
-def report(corner, parameters, bounds):
+def report(corner, parameters, bounds, trim=None):
     temperature, vdd = CORNERS[corner]
     lines = [f"EKV parameters at {corner} ({temperature:g} C, {vdd:g} V)"]
     lines.append(f"{'device':<15}{'W/L':>8}{'n':>8}{'mu*Cox':>15}{'VT0':>10}")
@@ -397,6 +492,23 @@ def report(corner, parameters, bounds):
     ]
     for name, value, unit in rows:
         lines.append(f"{name} = {value:.4g} {unit}")
+
+    if trim is not None:
+        lines.append("")
+        lines.append(f"Leak trim at {corner}, with the resistors' temperature coefficient put back")
+        rows = [
+            ("membrane_c_pf", trim.membrane_c * 1e12, "pF"),
+            ("strip_r_against_tt", trim.strip_ratio, ""),
+            ("tempco_factor", trim.tempco_factor, ""),
+            ("untrimmed_r_kohm", trim.untrimmed_r * 1e-3, "kOhm"),
+            ("needed_r_kohm", trim.needed_r * 1e-3, "kOhm"),
+            ("trim_factor_needed", trim.factor, ""),
+        ]
+        for name, value, unit in rows:
+            lines.append(f"{name} = {value:.4g} {unit}".rstrip())
+        inside = TRIM_SPAN[0] <= trim.factor <= TRIM_SPAN[1]
+        lines.append(f"trim_span = {TRIM_SPAN[0]:g} to {TRIM_SPAN[1]:g} "
+                     f"({'covers' if inside else 'does not cover'} the factor needed)")
     return "\n".join(lines)
 
 
@@ -415,11 +527,14 @@ def main(argv=None):
             vgs, current = read_sweep(simulate(device, args.corner, directory))
             parameters[name] = extract(vgs, current, device.width, device.length, ut)
         bounds = leak_bounds(parameters["nfet_01v8_lvt"], parameters["pfet_01v8"], ut, vdd)
+        strip_r, membrane_c = simulate_passives(args.corner, directory)
+        strip_tt, _ = simulate_passives("tt", directory / "tt_passives") if args.corner != "tt" else (strip_r, 0)
+        trim = trim_need(parameters["nfet_01v8_lvt"], ut, membrane_c, strip_r / strip_tt, temperature)
     except ExtractionError as error:
         print(f"ekv: {error}", file=sys.stderr)
         return 1
 
-    print(report(args.corner, parameters, bounds))
+    print(report(args.corner, parameters, bounds, trim))
     return 0
 
 

@@ -97,6 +97,35 @@ def test_weak_pair_cannot_reach_target():
         extract.leak_bounds(pair, load, UT, 1.8)
 
 
+# Leak trim need
+
+def test_trim_need_meets_tau_with_the_coefficient_put_back():
+    pair = extract.EkvParameters(1.17, 1.5 * 260e-6, 0.41, 260e-6, 0.0)
+    need = extract.trim_need(pair, UT, 2.25e-12, 1.15, 0.0)
+    gm_pair = extract.ekv_gm(0.25e-6, pair.n, pair.beta, UT)
+    assert 2.25e-12 * (1 / gm_pair + pair.n * need.needed_r) == pytest.approx(1e-6)
+    assert need.untrimmed_r == pytest.approx(extract.DEGENERATION_R * 1.15 * extract.tempco_factor(0.0))
+    assert need.factor == pytest.approx(need.needed_r / need.untrimmed_r)
+
+
+def test_trim_need_rises_with_a_smaller_membrane_and_hotter_resistors():
+    pair = extract.EkvParameters(1.17, 1.5 * 260e-6, 0.41, 260e-6, 0.0)
+    cold = extract.trim_need(pair, UT, 2.25e-12, 1.0, 0.0)
+    hot = extract.trim_need(pair, UT, 1.75e-12, 1.0, 85.0)
+    assert hot.factor > 1 > cold.factor
+
+
+@pytest.mark.parametrize("temperature, factor", [(25, 1.0), (0, 1.0634375), (85, 0.86152)])
+def test_tempco_factor_known_answers(temperature, factor):
+    assert extract.tempco_factor(temperature) == pytest.approx(factor, rel=1e-6)
+
+
+def test_weak_pair_cannot_be_trimmed():
+    pair = extract.EkvParameters(1.17, 1e-9, 0.41, 1e-9, 0.0)
+    with pytest.raises(extract.FitError, match="cannot reach"):
+        extract.trim_need(pair, UT, 2e-12, 1.0, 27.0)
+
+
 # Garbled sweeps
 
 @pytest.mark.parametrize("case, message", [

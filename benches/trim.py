@@ -1,0 +1,164 @@
+"""Leak trim search: the leak bench over the trim codes, with the resistors' coefficient put back."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import leak_tempco
+
+CODES = 32
+UNTRIMMED_CODE = 22
+TARGET_US = 1.0
+
+TRIAL = re.compile(r"^\s*trial_code\s*=\s*(\S+)\s+tau_rise\s*=\s*(\S+)\s+tau_fall\s*=\s*(\S+)\s*$")
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def read_trials(log):
+    """Each trial's code and its rising and falling tau, from the deck's log."""
+    trials = {}
+    for line in log.splitlines():
+        if not line.lstrip().startswith("trial_code"):
+            continue
+        match = TRIAL.match(line)
+        if not match:
+            raise ValueError(f"unreadable trial line: {line!r}")
+        code = int(match.group(1))
+        rise, fall = float(match.group(2)), float(match.group(3))
+        if not 0 <= code < CODES:
+            raise ValueError(f"trial code {code} outside 0 to {CODES - 1}")
+        if not (math.isfinite(rise) and math.isfinite(fall) and rise > 0 and fall > 0):
+            raise ValueError(f"trial code {code} has no usable tau: {line!r}")
+        if code in trials and trials[code] != (rise, fall):
+            raise ValueError(f"trial code {code} printed twice with different tau")
+        trials[code] = (rise, fall)
+    return trials
+
+
+def mean_tau(trial):
+    return (trial[0] + trial[1]) / 2.0
+
+
+def predicted_code(trials, target=TARGET_US):
+    """Code where a straight line through the lowest and highest trial codes meets the target.
+
+    tau falls with the code, and is close to linear in it, because each step takes
+    the same resistance out of 1/Gm = 1/gm + n R.
+    """
+    if len(trials) < 2:
+        raise ValueError("a prediction needs two trial codes")
+    low, high = min(trials), max(trials)
+    tau_low, tau_high = mean_tau(trials[low]), mean_tau(trials[high])
+    if tau_high >= tau_low:
+        raise ValueError(f"tau does not fall from code {low} ({tau_low:.4g} us) to {high} ({tau_high:.4g} us)")
+    code = low + (tau_low - target) * (high - low) / (tau_low - tau_high)
+    return min(max(int(math.floor(code + 0.5)), 0), CODES - 1)
+
+
+def nearest_code(trials, target=TARGET_US):
+    """Code whose mean tau lies nearest the target; the lower code wins a tie."""
+    if not trials:
+        raise ValueError("no trial codes")
+    return min(sorted(trials), key=lambda code: abs(mean_tau(trials[code]) - target))
+
+
+def control(codes):
+    """The leak bench's measurement for each code in turn, one line a trial."""
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "save v(xneuron.vmem) v(spike) v(e_leak)",
+        f"foreach code {' '.join(str(code) for code in codes)}",
+        "  alterparam leak_trim_code=$code",
+        "  reset",
+        "  tran 5n 45u",
+        "  meas tran rest_low_$code avg v(xneuron.vmem) from=4u to=5u",
+        "  meas tran rest_high_$code avg v(xneuron.vmem) from=24u to=25u",
+        "  meas tran rest_end_$code avg v(xneuron.vmem) from=44u to=45u",
+        "  meas tran spike_peak_$code max v(spike) from=1u to=45u",
+        "  let rest_low = rest_low_$code",
+        "  let rest_high = rest_high_$code",
+        "  let rest_end = rest_end_$code",
+        "  if (abs(rest_low - 0.875) > 0.05) | (abs(rest_high - 0.925) > 0.05) | (spike_peak_$code > 0.8)",
+        "    echo \"trim: no proper rest at code $code, vmem $&rest_low $&rest_high V\"",
+        "    quit 1",
+        "  end",
+        "  let rise_20 = rest_low + 0.2 * (rest_high - rest_low)",
+        "  let rise_80 = rest_low + 0.8 * (rest_high - rest_low)",
+        "  let fall_20 = rest_high - 0.2 * (rest_high - rest_end)",
+        "  let fall_80 = rest_high - 0.8 * (rest_high - rest_end)",
+        "  meas tran t_rise_20_$code when v(xneuron.vmem)=$&rise_20 rise=1 from=5u",
+        "  meas tran t_rise_80_$code when v(xneuron.vmem)=$&rise_80 rise=1 from=5u",
+        "  meas tran t_fall_20_$code when v(xneuron.vmem)=$&fall_20 fall=1 from=25u",
+        "  meas tran t_fall_80_$code when v(xneuron.vmem)=$&fall_80 fall=1 from=25u",
+        "  let tau_rise = (t_rise_80_$code - t_rise_20_$code) / ln(4) * 1e6",
+        "  let tau_fall = (t_fall_80_$code - t_fall_20_$code) / ln(4) * 1e6",
+        "  echo \"trial_code = $code tau_rise = $&tau_rise tau_fall = $&tau_fall\"",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def run_trials(folder, header, vdd, codes, name):
+    """One ngspice run of the leak bench's circuit over the given codes."""
+    circuit = []
+    title, *body = (ROOT / "benches" / "leak.sp").read_text().splitlines()
+    for line in body:
+        if line.strip().lower() == ".control":
+            break
+        circuit.append(re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", line))
+    else:
+        raise ValueError("benches/leak.sp has no .control section")
+    deck = [title, f".include {header}", f".param vdd={vdd}", ".include cells_tempco.spice",
+            *circuit, *control(codes)]
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    trials = read_trials(run.stdout)
+    if run.returncode != 0 or sorted(trials) != sorted(set(codes)):
+        raise RuntimeError(f"ngspice exit {run.returncode}, trials {sorted(trials)} of {sorted(set(codes))}, "
+                           f"see {name}.log")
+    return trials
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    factor = leak_tempco.resistance_factor(temperature)
+    netlist, _ = leak_tempco.scale_leak_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), factor)
+    (folder / "cells_tempco.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    # both ends of the range, then the predicted code and its neighbours
+    try:
+        trials = run_trials(folder, header, vdd, [0, CODES - 1], "span")
+        guess = predicted_code(trials)
+        around = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES and code not in trials]
+        if around:
+            trials.update(run_trials(folder, header, vdd, around, "search"))
+    except (RuntimeError, ValueError) as error:
+        print(f"trim: {error}")
+        return 1
+
+    code = nearest_code(trials)
+    print(f"resistor_factor = {factor:.5f}")
+    print(f"tau_code0_us = {mean_tau(trials[0]):.5g}")
+    print(f"tau_code31_us = {mean_tau(trials[CODES - 1]):.5g}")
+    print(f"trim_code = {code}")
+    print(f"tau_us = {trials[code][0]:.5g}")
+    print(f"tau_us = {trials[code][1]:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
