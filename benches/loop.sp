@@ -12,7 +12,8 @@ rtest test_en 0 1k
 
 * the neuron's five blocks as in lif_neuron, with the follower's feedback cut
 xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xleak vdd 0 ileak e_leak inn vmem leak_ota
+xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+xleak vdd 0 ileak e_leak inn vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
 xmembrane vdd 0 iin itest test_en vmem membrane
 xcomparator vdd 0 icomp vmem v_thr fire threshold_comparator
 xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
@@ -41,5 +42,25 @@ let margin = 180 + unity_phase
 echo "phase_margin_deg = $&margin"
 let unity_khz = unity_frequency / 1e3
 echo "unity_gain_khz = $&unity_khz"
+
+* the same loop at the code of highest Gm, where the loop is fastest
+alterparam leak_trim_code=31
+reset
+op
+let rest_top = v(vmem)
+if abs(rest_top - 0.9) > 0.05
+  echo "loop: no proper rest at code 31, vmem $&rest_top V"
+  quit 1
+end
+ac dec 40 1k 1g
+let loop_gain_top = -v(vmem) / v(inn)
+let loop_db_top = db(loop_gain_top)
+let loop_phase_top = cph(loop_gain_top) * 180 / pi
+meas ac unity_frequency_top when loop_db_top=0 fall=1
+meas ac unity_phase_top find loop_phase_top at=unity_frequency_top
+let margin_top = 180 + unity_phase_top
+echo "phase_margin_deg = $&margin_top"
+let unity_top_khz = unity_frequency_top / 1e3
+echo "unity_gain_top_khz = $&unity_top_khz"
 .endc
 .end

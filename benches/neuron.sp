@@ -14,7 +14,8 @@ iinput iin 0 pwl(0 0 6u 0 6.01u 2u)
 rinput iin 0 1G
 rtest test_en 0 1k
 
-xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
+xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 lif_neuron
 
 .control
 set num_threads=1

@@ -18,6 +18,9 @@ vlogic logic_supply vss {vdd}
 xbuffer spike vss vss logic_supply logic_supply spike_buffered sky130_fd_sc_hd__buf_1
 .ends bench_spike_load
 
+* Leak trim code: every bench runs at the untrimmed code unless it alters this
+.param leak_trim_code = 22
+
 * Leak trim code, one kit buffer a bit on the neuron's own rail, so that ripple
 * reaches the trim switches' gates as it will from a register on the chip.
 * Each buffer's input follows either the rail or ground, by the bit of code.

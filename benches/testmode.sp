@@ -12,7 +12,8 @@ releak eleak_source e_leak 1k
 * no outside input: the test current alone drives the membrane
 rinput iin 0 1G
 
-xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike lif_neuron
+xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 lif_neuron
 xtester clock rst_n start bench_tester
 xsequencer clock rst_n start spike test_en done count_value bench_sequencer
 

@@ -156,7 +156,8 @@ def error_pct(model, transistor):
 
 NEURON_BLOCKS = """\
 xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xleak vdd 0 ileak e_leak vmem vmem leak_ota
+xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+xleak vdd 0 ileak e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
 xmembrane vdd 0 iin itest test_en vmem membrane
 xcomparator vdd 0 icomp vmem v_thr fire threshold_comparator
 xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
@@ -314,7 +315,8 @@ xfire_n fire fire_in 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 rinput iin 0 1G
 rtest test_en 0 1k
 xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xleak vdd 0 ileak e_leak vmem vmem leak_ota
+xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={{leak_trim_code}}
+xleak vdd 0 ileak e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
 xmembrane vdd 0 iin itest test_en vmem membrane
 xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
 .control

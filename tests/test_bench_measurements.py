@@ -186,7 +186,7 @@ def test_ripple_takes_the_larger_deviation(tmp_path, up, down):
     params = dict(RIPPLE, coupling_up=up, coupling_down=down)
     run = run_deck(tmp_path, "ripple.sp", "standin_ripple.spice", params)
     assert_clean(run, "rejection_db")
-    assert run.numbers("rejection_db") == pytest.approx([rejection_db(2e-3)] * 10, abs=0.1)
+    assert run.numbers("rejection_db") == pytest.approx([rejection_db(2e-3)] * 11, abs=0.1)
 
 
 def test_ripple_refuses_a_rest_away_from_eleak(tmp_path):
@@ -333,17 +333,21 @@ LOOP = {
     "membrane_capacitance": "1p",
     "pole_frequency": 200e3,
     "input_offset": 0,
+    "trim_gain": 0.5,
 }
 
 
+# The margin at the untrimmed code comes first, then the one at the code of highest Gm
 @pytest.mark.parametrize("pole_frequency", [200e3, 50e3])
 def test_loop_phase_margin(tmp_path, pole_frequency):
     params = dict(LOOP, pole_frequency=pole_frequency)
     run = run_deck(tmp_path, "loop.sp", None, params, cells=["standin_loop_blocks.spice"])
-    assert_clean(run, "phase_margin_deg", "unity_gain_khz")
+    assert_clean(run, "phase_margin_deg", "unity_gain_khz", "unity_gain_top_khz")
     unity, margin = loop_answer(LOOP["transconductance"], 1e-12, pole_frequency)
-    assert run.numbers("phase_margin_deg") == pytest.approx([margin], abs=0.5)
+    unity_top, margin_top = loop_answer(1.5 * LOOP["transconductance"], 1e-12, pole_frequency)
+    assert run.numbers("phase_margin_deg") == pytest.approx([margin, margin_top], abs=0.5)
     assert run.numbers("unity_gain_khz") == pytest.approx([unity / 1e3], rel=0.01)
+    assert run.numbers("unity_gain_top_khz") == pytest.approx([unity_top / 1e3], rel=0.01)
 
 
 def test_loop_refuses_a_rest_away_from_eleak(tmp_path):

@@ -16,7 +16,10 @@ Xbias vdd_bias 0 iref ileak icomp irefr itest bias_mirror
 Vm_leak ileak ileak_m 0
 Ve e_leak_src 0 0.9
 Re e_leak_src e_leak 1k
-Xleak vdd 0 ileak_m e_leak vmem vmem leak_ota
+* leak trim at the untrimmed code from kit buffers on the rail
+.include benches/references.spice
+Xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+Xleak vdd 0 ileak_m e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
 XCmem1 vmem 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCmem2 vmem 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCmem3 vmem 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66

@@ -15,7 +15,10 @@ Re e_leak_src e_leak 1k
 
 * Loop break: the inductor closes the loop for the operating point and
 * opens it for AC, where the test signal enters inn through the capacitor.
-Xleak vdd 0 ibias e_leak inn vmem leak_ota
+* leak trim at the untrimmed code from kit buffers on the rail
+.include benches/references.spice
+Xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+Xleak vdd 0 ibias e_leak inn vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
 Lbreak vmem inn 1G
 Cinject inn ac_in 1
 Vac ac_in 0 dc 0 ac 1

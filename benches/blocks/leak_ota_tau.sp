@@ -14,7 +14,10 @@ Xtest_diode itest itest vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=
 Ve e_leak_src 0 pwl(0 0.875 2u 0.875 2.001u 0.925 12u 0.925 12.001u 0.875)
 Re e_leak_src e_leak 1k
 
-Xleak vdd 0 ibias e_leak vmem vmem leak_ota
+* leak trim at the untrimmed code from kit buffers on the rail
+.include benches/references.spice
+Xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
+Xleak vdd 0 ibias e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
 
 * Membrane: 2 pF MIM and the comparator's input gate
 XCmem1 vmem 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66

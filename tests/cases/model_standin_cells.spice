@@ -9,7 +9,7 @@ ritest itest vss 1meg
 .ends bias_mirror
 
 * linear follower of 2 uS, no saturation
-.subckt leak_ota vdd vss ibias inp inn out
+.subckt leak_ota vdd vss ibias inp inn out trim4 trim3 trim2 trim1 trim0
 ribias ibias vss 1meg
 gleak out vss inn inp 2u
 .ends leak_ota

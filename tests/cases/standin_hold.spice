@@ -1,5 +1,6 @@
 * Stand-in neuron: vmem held above V_reset by known steps while spike is high
 .subckt lif_neuron vdd vss iref iin e_leak v_thr v_reset test_en spike
++ leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0
 
 * spike train, stuck high from stuck_after
 vtrain train vss pulse(0 1 {spike_start} 1n 1n {spike_width} {spike_period})

@@ -1,5 +1,6 @@
 * Stand-in neuron: a fixed spike train, a known supply current and an ideal input mirror
 .subckt lif_neuron vdd vss iref iin e_leak v_thr v_reset test_en spike
++ leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0
 
 bmembrane vmem vss v = v(e_leak) + {rest_offset}
 

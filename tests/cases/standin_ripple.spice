@@ -1,5 +1,6 @@
 * Stand-in neuron: vmem follows E_leak, takes supply rises and falls with unequal gains, and sees c_coupling from vdd
 .subckt lif_neuron vdd vss iref iin e_leak v_thr v_reset test_en spike
++ leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0
 
 * follower with 100 Ohm output resistance
 bfollower drive vss v = v(e_leak) + {rest_offset}
