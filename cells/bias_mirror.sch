@@ -144,17 +144,3 @@ C {devices/lab_pin.sym} 580 -250 0 0 {name=l92 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l93 sig_type=std_logic lab=icomp}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l94 sig_type=std_logic lab=vdd}
 T {PMOS unit: lvt 4/4 mirror (V_SG 0.71 V at ss and 0 C, so the 1.52 V trough leaves the NMOS cascode 0.6 V), lvt 8/1 cascode. M15 M16 diode, M17 M18 ileak, M19 to M22 icomp (2 units)} -100 -520 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 900 -400 0 0 {name=Cw_pgate value=5f m=1}
-C {devices/lab_pin.sym} 900 -430 0 0 {name=l95 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 900 -370 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1000 -400 0 0 {name=Cw_pcas value=5f m=1}
-C {devices/lab_pin.sym} 1000 -430 0 0 {name=l97 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 1000 -370 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1100 -400 0 0 {name=Cw_ngate value=5f m=1}
-C {devices/lab_pin.sym} 1100 -430 0 0 {name=l99 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1100 -370 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 -400 0 0 {name=Cw_iref value=5f m=1}
-C {devices/lab_pin.sym} 1200 -430 0 0 {name=l101 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1200 -370 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {Wire estimates: the gate lines run the length of each mirror row} 900 -340 0 0 0.2 0.2 {}
