@@ -56,40 +56,40 @@ C {devices/lab_pin.sym} 420 250 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M11 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l28 sig_type=std_logic lab=itest}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l29 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l30 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l30 sig_type=std_logic lab=n_test1}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M7 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l32 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l32 sig_type=std_logic lab=n_test1}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l33 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M12 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l36 sig_type=std_logic lab=itest}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l37 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l38 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 820 130 0 0 {name=l38 sig_type=std_logic lab=n_test2}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M8 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 220 0 0 {name=l40 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l40 sig_type=std_logic lab=n_test2}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l41 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M13 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l44 sig_type=std_logic lab=itest}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l45 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l46 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l46 sig_type=std_logic lab=n_test3}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=M9 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 220 0 0 {name=l48 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l48 sig_type=std_logic lab=n_test3}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l49 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l52 sig_type=std_logic lab=itest}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l53 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l54 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l54 sig_type=std_logic lab=n_test4}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M10 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l56 sig_type=std_logic lab=n_test}
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l56 sig_type=std_logic lab=n_test4}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l57 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l59 sig_type=std_logic lab=vss}
@@ -126,20 +126,20 @@ C {devices/lab_pin.sym} 220 -250 0 0 {name=l78 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M19 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l80 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 420 -370 0 0 {name=l81 sig_type=std_logic lab=p_comp}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l81 sig_type=std_logic lab=p_comp1}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M21 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -280 0 0 {name=l83 sig_type=std_logic lab=p_comp}
+C {devices/lab_pin.sym} 420 -280 0 0 {name=l83 sig_type=std_logic lab=p_comp1}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l84 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l85 sig_type=std_logic lab=icomp}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M20 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l88 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 620 -370 0 0 {name=l89 sig_type=std_logic lab=p_comp}
+C {devices/lab_pin.sym} 620 -370 0 0 {name=l89 sig_type=std_logic lab=p_comp2}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=M22 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -280 0 0 {name=l91 sig_type=std_logic lab=p_comp}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l91 sig_type=std_logic lab=p_comp2}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l92 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l93 sig_type=std_logic lab=icomp}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l94 sig_type=std_logic lab=vdd}
