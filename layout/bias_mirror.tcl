@@ -9,7 +9,7 @@ load bias_mirror -silent
 # place puts a kit transistor with the lower left corner of its diffusion at (x, y).
 # The PCell's box starts at the gate contacts (or the poly end without them) and,
 # for a PFET, at its own n-well, so the offsets follow botc and the device type.
-proc place {name device x y args} {
+proc place {name x y device args} {
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
     set options [dict merge {botc 1} $args]
@@ -41,6 +41,13 @@ proc dummy_ties {x diff_y0 diff_y1 gate_y0 gate_y1 width tap_y} {
     set edge [expr {$tap_y > $diff_y1 ? $diff_y1 - 0.1 : $diff_y0 + 0.1}]
     strip_tie [expr {$x + 0.06}] $edge $tap_y
     strip_tie [expr {$x + $width - 0.23}] $edge $tap_y
+}
+
+# metal2 line with a via at each end
+proc column {x y0 y1} {
+    via $x $y0
+    via $x $y1
+    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
 }
 
 # Floor plan
@@ -83,24 +90,24 @@ set drain(right) [expr {$cascode_right + 0.145}]
 # NMOS mirror rows
 set pair {sky130_fd_pr__nfet_01v8 w 2 l 4 nf 2 guard 0}
 set single {sky130_fd_pr__nfet_01v8 w 2 l 4 nf 1 guard 0}
-place xmirror1_dummy_left [lindex $single 0] $dummy_left $mirror1_y {*}[lrange $single 1 end] topc 0
-place xmirror1_a [lindex $pair 0] $pair_a $mirror1_y {*}[lrange $pair 1 end] topc 0
-place xmirror1_b [lindex $pair 0] $pair_b $mirror1_y {*}[lrange $pair 1 end] topc 0
-place xmirror1_dummy_right [lindex $single 0] $dummy_right $mirror1_y {*}[lrange $single 1 end] topc 0
-place xmirror2_dummy_left [lindex $single 0] $dummy_left $mirror2_y {*}[lrange $single 1 end] botc 0
-place xmirror2_a [lindex $pair 0] $pair_a $mirror2_y {*}[lrange $pair 1 end] botc 0
-place xmirror2_b [lindex $pair 0] $pair_b $mirror2_y {*}[lrange $pair 1 end] botc 0
-place xmirror2_dummy_right [lindex $single 0] $dummy_right $mirror2_y {*}[lrange $single 1 end] botc 0
+place xmirror1_dummy_left $dummy_left $mirror1_y {*}$single topc 0
+place xmirror1_a $pair_a $mirror1_y {*}$pair topc 0
+place xmirror1_b $pair_b $mirror1_y {*}$pair topc 0
+place xmirror1_dummy_right $dummy_right $mirror1_y {*}$single topc 0
+place xmirror2_dummy_left $dummy_left $mirror2_y {*}$single botc 0
+place xmirror2_a $pair_a $mirror2_y {*}$pair botc 0
+place xmirror2_b $pair_b $mirror2_y {*}$pair botc 0
+place xmirror2_dummy_right $dummy_right $mirror2_y {*}$single botc 0
 
 # NMOS cascode rows
 set cascode {sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0}
 foreach {name x} [list dummy_left $cascode_dummy_left t_left $cascode_left r $cascode_inner_a \
         p $cascode_inner_b t_right $cascode_right dummy_right $cascode_dummy_right] {
-    place xcascode1_$name [lindex $cascode 0] $x $cascode1_y {*}[lrange $cascode 1 end] botc 0
+    place xcascode1_$name $x $cascode1_y {*}$cascode botc 0
 }
 foreach {name x} [list dummy_left $cascode_dummy_left t_left $cascode_left f $cascode_inner_a \
         x $cascode_inner_b t_right $cascode_right dummy_right $cascode_dummy_right] {
-    place xcascode2_$name [lindex $cascode 0] $x $cascode2_y {*}[lrange $cascode 1 end] topc 0
+    place xcascode2_$name $x $cascode2_y {*}$cascode topc 0
 }
 
 # Resistors
@@ -121,14 +128,14 @@ proc head_y {k} {
 # PMOS rows
 set ppair {sky130_fd_pr__pfet_01v8_lvt w 4 l 4 nf 2 guard 0}
 set psingle {sky130_fd_pr__pfet_01v8_lvt w 4 l 4 nf 1 guard 0}
-place xpmirror_dummy_left [lindex $psingle 0] $dummy_left $pmirror_y {*}[lrange $psingle 1 end] botc 0
-place xpmirror_a [lindex $ppair 0] $pair_a $pmirror_y {*}[lrange $ppair 1 end] botc 0
-place xpmirror_b [lindex $ppair 0] $pair_b $pmirror_y {*}[lrange $ppair 1 end] botc 0
-place xpmirror_dummy_right [lindex $psingle 0] $dummy_right $pmirror_y {*}[lrange $psingle 1 end] botc 0
+place xpmirror_dummy_left $dummy_left $pmirror_y {*}$psingle botc 0
+place xpmirror_a $pair_a $pmirror_y {*}$ppair botc 0
+place xpmirror_b $pair_b $pmirror_y {*}$ppair botc 0
+place xpmirror_dummy_right $dummy_right $pmirror_y {*}$psingle botc 0
 set pcascode {sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 guard 0}
 foreach {name x} [list dummy_left $cascode_dummy_left c_left $cascode_left d $cascode_inner_a \
         l $cascode_inner_b c_right $cascode_right dummy_right $cascode_dummy_right] {
-    place xpcascode_$name [lindex $pcascode 0] $x $pcascode_y {*}[lrange $pcascode 1 end] topc 0
+    place xpcascode_$name $x $pcascode_y {*}$pcascode topc 0
 }
 
 # Rings, tap lines and well
@@ -183,12 +190,13 @@ foreach x [list [expr {$pair_a + 0.03}] [expr {$pair_a + 8.61}] [expr {$pair_b +
 
 # ngate: both mirror rows' gates in the channel, out to the right for R1
 # The stubs to row 2 skip X, whose gate is on vss.
+set ngate_x 45.5
 set ngate_y 12.7
 rect metal1 [expr {$pair_a + 0.31}] [expr {$ngate_y - 0.15}] [expr {$pair_b + 8.56}] [expr {$mirror1_y - 0.16}]
 foreach x0 [list [expr {$pair_a + 0.31}] [expr {$pair_a + 4.6}] [expr {$pair_b + 4.6}]] {
     rect metal1 $x0 [expr {$mirror2_y + 2.16}] [expr {$x0 + 3.96}] $ngate_y
 }
-rect metal1 [expr {$pair_b + 8.56}] [expr {$ngate_y - 0.15}] 45.63 [expr {$ngate_y + 0.15}]
+rect metal1 [expr {$pair_b + 8.56}] [expr {$ngate_y - 0.15}] [expr {$ngate_x + 0.13}] [expr {$ngate_y + 0.15}]
 box [expr {$pair_a + 1.0}]um [expr {$ngate_y - 0.1}]um [expr {$pair_a + 1.5}]um [expr {$ngate_y + 0.1}]um
 label ngate c metal1
 
@@ -220,15 +228,10 @@ box [expr {$pair_a + 1.0}]um [expr {$pgate_y - 0.1}]um [expr {$pair_a + 1.5}]um 
 label pgate c metal1
 
 # Resistor heads: R1 between iref and ngate, R2 between pcas and pgate
-proc column {x y0 y1} {
-    via $x $y0
-    via $x $y1
-    rect metal2 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
-}
 column $iref_x [head_y 1] $iref1_y
 column $iref_x $iref1_y $iref2_y
 column $pcas_x [head_y 2] $pcas_y
-column 45.5 [head_y 1] $ngate_y
+column $ngate_x [head_y 1] $ngate_y
 column $pgate_x [head_y 2] $pgate_y
 
 # Cascode drains
