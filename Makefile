@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/test_sequencer_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORE := leak_ota threshold_comparator refractory_oneshot
+CORE := bias_mirror leak_ota membrane threshold_comparator refractory_oneshot
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(CORE:%=build/layout/%.gds)
 
