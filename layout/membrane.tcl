@@ -6,9 +6,10 @@ drc off
 snap internal
 load membrane -silent
 
-# place puts a kit device with its diffusion centred at (x, y); Magic draws the
-# PCell with the corner of its box at the cursor, offset_x and offset_y away
-
+# place puts a kit device with its diffusion centred at (x, y). Magic draws the
+# PCell with a corner at the cursor, and with a row of gate contacts left out the
+# diffusion is not centred in the cell, so each call gives the offset from that
+# corner to the diffusion's centre, as read from the GDS.
 proc place {name device x y offset_x offset_y args} {
     set x0 [expr {$x - $offset_x}]
     set y0 [expr {$y - $offset_y}]
@@ -16,8 +17,8 @@ proc place {name device x y offset_x offset_y args} {
     magic::gencell sky130::$device $name {*}$args
 }
 
-# via2 and via3 as Magic draws them, 0.28 and 0.32 square with the cut inside;
-# a 0.2 square of either writes no cut to GDS
+# via2 and via3 as Magic draws them, 0.28 and 0.32 square with the cut inside.
+# A 0.2 square of either writes no cut to GDS.
 proc via2_contact {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
