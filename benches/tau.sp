@@ -1,5 +1,8 @@
 * tau: leak OTA alone as a follower into a 2 pF membrane, 50 mV steps of E_leak
 
+.include benches/references.spice
+.param leak_trim_code = 22
+
 vdd vdd 0 {vdd}
 
 * 0.5 uA into ibias from a PMOS mirror copy
@@ -12,7 +15,10 @@ xmbias ibias bias_gate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1
 veleak eleak_source 0 pwl(0 0.875 5u 0.875 5.01u 0.925 25u 0.925 25.01u 0.875)
 releak eleak_source inp 1k
 
-x1 vdd 0 ibias inp out out leak_ota
+x1 vdd 0 ibias inp out out trim4 trim3 trim2 trim1 trim0 leak_ota
+
+* trim code from kit buffers on the rail
+xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 bench_leak_trim code={leak_trim_code}
 
 * membrane
 xmembrane out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 mf=1 m=1
