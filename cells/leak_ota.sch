@@ -77,11 +77,11 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1120 620 0 0 {name=R6 L=24.97 model=res_x
 C {devices/lab_pin.sym} 1120 590 0 0 {name=l40 sig_type=std_logic lab=middle4_p}
 C {devices/lab_pin.sym} 1120 650 0 0 {name=l41 sig_type=std_logic lab=step3_p}
 C {devices/lab_pin.sym} 1100 620 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1120 740 0 0 {name=R7 L=25.37 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1120 740 0 0 {name=R7 L=25.38 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 710 0 0 {name=l43 sig_type=std_logic lab=step3_p}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l44 sig_type=std_logic lab=step2_p}
 C {devices/lab_pin.sym} 1100 740 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1120 860 0 0 {name=R8 L=13.07 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1120 860 0 0 {name=R8 L=13.08 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l46 sig_type=std_logic lab=step2_p}
 C {devices/lab_pin.sym} 1120 890 0 0 {name=l47 sig_type=std_logic lab=step1_p}
 C {devices/lab_pin.sym} 1100 860 0 0 {name=l48 sig_type=std_logic lab=vss}
@@ -126,11 +126,11 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1520 620 0 0 {name=R12 L=24.97 model=res_
 C {devices/lab_pin.sym} 1520 590 0 0 {name=l78 sig_type=std_logic lab=middle4_n}
 C {devices/lab_pin.sym} 1520 650 0 0 {name=l79 sig_type=std_logic lab=step3_n}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1520 740 0 0 {name=R13 L=25.37 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1520 740 0 0 {name=R13 L=25.38 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 710 0 0 {name=l81 sig_type=std_logic lab=step3_n}
 C {devices/lab_pin.sym} 1520 770 0 0 {name=l82 sig_type=std_logic lab=step2_n}
 C {devices/lab_pin.sym} 1500 740 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1520 860 0 0 {name=R14 L=13.07 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1520 860 0 0 {name=R14 L=13.08 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l84 sig_type=std_logic lab=step2_n}
 C {devices/lab_pin.sym} 1520 890 0 0 {name=l85 sig_type=std_logic lab=step1_n}
 C {devices/lab_pin.sym} 1500 860 0 0 {name=l86 sig_type=std_logic lab=vss}
