@@ -1,0 +1,34 @@
+Leak trim
+=========
+
+Each side of the leak OTA's degeneration is now a fixed part (R1 and R2, R3 and R4, 0.69 x 29.23 um each) in series with five binary-weighted res_xhigh_po segments. An nfet_01v8 of 0.5/0.15 across each segment has its gate on one bit of trim[4:0], so a bit high shorts its segment and a higher code gives less R and more Gm. The step is 9.68 kOhm at tt, 0.034 of the untrimmed 284 kOhm a side, and code 22 gives the untrimmed resistance, so every row of the specification is still judged at code 22. Codes 31 to 0 span R x 0.69 to x 1.75. Each segment is a little longer than its weight, so that its switch's on-resistance in parallel (about 2.7 kOhm at tt) still takes out exactly that weight.
+
+Layout
+------
+
+Every segment is a hairpin of two strips, so that both of its ends come out at the same side. Each segment is a group of six strips (dummy, p, n, n, p, dummy), which puts both sides on one centroid. The groups lie in three bands on either side of a channel that holds the switches and the metal2 spines joining the bands. The trim lines run down to the bottom edge on metal3, and out and inn leave at the left edge on metal2. The block is 4123 um2, and the empty corners beside the load and below the pair are the first place to gain area back.
+
+Span
+----
+
+tau from the ``tau`` bench on the extracted OTA, with the code set in a copy of the deck (``signoff sim``, commit 84b7925). The resistors' temperature coefficient is not in these figures.
+
+==========  ============  ============  ============
+Code        tt (us)       ss_cold (us)  ff_hot (us)
+==========  ============  ============  ============
+0           1.459, 1.467  1.838, 1.845  1.155, 1.163
+22          0.938, 0.948  1.165, 1.177  0.769, 0.777
+31          0.732, 0.742  0.897, 0.910  0.619, 0.625
+==========  ============  ============  ============
+
+Code 22 reproduces the untrimmed OTA within 0.4% at every corner, and 1.0 us lies inside the span at each corner. With the temperature coefficient put back, 0.70 us at ff_hot needs R x 1.75, which is code 0 itself, and 1.24 us at ss_cold needs R x 0.72, which code 30 covers. The trim search with the coefficient applied has not been run on this block yet.
+
+Switch gates on the source nodes
+--------------------------------
+
+An on switch puts 0.75 fF of gate capacitance on its two ladder nodes and an off one 0.25 fF (ngspice, 0.5/0.15 with its source at 0.35 V, tt). At code 22 that is 2.7 fF a side and 5.5 fF in all, and at code 31 it is 3.7 fF a side.
+
+Offset
+------
+
+The ``tau`` deck at code 22 with offset_mv printed, run for 30 mismatch samples on the extracted OTA at tt, gave -3.32 to 5.90 mV (mean 1.42 mV, sigma 2.00 mV, so -4.59 to 7.43 mV at 3 sigma). This deck loads the OTA with the bench's own bias and comparator input, not with the neuron, so the ``rest`` bench of the neuron still has to be rerun once the new ports are wired in.
