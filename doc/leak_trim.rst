@@ -21,7 +21,7 @@ Code        tt (us)       ss_cold (us)  ff_hot (us)
 31          0.732, 0.742  0.897, 0.910  0.619, 0.625
 ==========  ============  ============  ============
 
-Code 22 reproduces the untrimmed OTA within 0.4% at every corner, and 1.0 us lies inside the span at each corner. With the temperature coefficient put back, 0.70 us at ff_hot needs R x 1.75, which is code 0 itself, and 1.24 us at ss_cold needs R x 0.72, which code 30 covers. The trim search with the coefficient applied has not been run on this block yet.
+Code 22 reproduces the untrimmed OTA within 0.4% at every corner, and 1.0 us lies inside the span at each corner. With the temperature coefficient put back, 0.70 us at ff_hot needs R x 1.75, which is code 0 itself, and 1.24 us at ss_cold needs R x 0.72, which only code 31 (R x 0.69) reaches. The trim search with the coefficient applied has not been run on this block yet.
 
 Switch gates on the source nodes
 --------------------------------
