@@ -194,10 +194,26 @@ def test_extraction_sizes_match_schematic(instances, width, length):
         assert drawn_size(instance) == (width, length)
 
 
-def test_degeneration_matches_schematic():
+def resistor_lengths():
     text = (REPOSITORY / "cells" / "leak_ota.sch").read_text()
-    lengths = [float(value) for value in re.findall(r"res_xhigh_po_0p69\.sym\} .*? L=([0-9.]+)", text)]
-    assert len(lengths) == 4
-    # About 3.15 kOhm per um at 0.69 um wide, the kit's nominal (one 0.69 x 45 body at tt)
-    per_side = 3.155e3 * (lengths[0] + lengths[1])
-    assert per_side == pytest.approx(extract.DEGENERATION_R, rel=0.03)
+    found = re.findall(r"res_xhigh_po_0p69\.sym\} .*?\{name=(R\d+) L=([0-9.]+)", text)
+    return {name: float(length) for name, length in found}
+
+
+# Each side is a fixed part (R1 R2, R3 R4) and five segments (R5 to R10, R11 to R16,
+# from bit 4 down, bit 4 as two strips). The untrimmed code 22 leaves bits 3 and 0 low,
+# so R7 and R10 on one side and R13 and R16 on the other stay in series; the on
+# switches add a few kOhm, inside the tolerance.
+def test_degeneration_matches_schematic():
+    lengths = resistor_lengths()
+    assert len(lengths) == 16
+    per_um = 3.155e3  # kOhm per um at 0.69 um wide, the kit's nominal (one 0.69 x 45 body at tt)
+    sides = (("R1", "R2", "R7", "R10"), ("R3", "R4", "R13", "R16"))
+    for side in sides:
+        assert per_um * sum(lengths[name] for name in side) == pytest.approx(extract.DEGENERATION_R, rel=0.03)
+
+
+def test_trim_segments_are_equal_on_both_sides():
+    lengths = resistor_lengths()
+    assert [lengths[f"R{k}"] for k in range(5, 11)] == [lengths[f"R{k}"] for k in range(11, 17)]
+    assert lengths["R1"] == lengths["R2"] == lengths["R3"] == lengths["R4"]
