@@ -86,22 +86,28 @@ def taus(log):
     return values
 
 
+def prepare_tempco(folder, temperature):
+    """The corner's netlist with the leak OTA's resistors scaled, and the run folder's ngspice settings."""
+    factor = resistance_factor(temperature)
+    netlist, count = scale_leak_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), factor)
+    (folder / "cells_tempco.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    return factor, count
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    factor = resistance_factor(temperature)
-    netlist, count = scale_leak_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), factor)
-    (folder / "cells_tempco.spice").write_text(netlist)
+    factor, count = prepare_tempco(folder, temperature)
 
     # the leak deck, on the scaled netlist
     title, *body = (ROOT / "benches" / "leak.sp").read_text().splitlines()
     body = [re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", line) for line in body]
     deck = [title, f".include {header}", f".param vdd={vdd}", ".include cells_tempco.spice", *body]
     (folder / "tempco.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     run = subprocess.run(["ngspice", "-b", "tempco.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "tempco.log").write_text(run.stdout + run.stderr)

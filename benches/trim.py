@@ -134,10 +134,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    factor = leak_tempco.resistance_factor(temperature)
-    netlist, _ = leak_tempco.scale_leak_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), factor)
-    (folder / "cells_tempco.spice").write_text(netlist)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    factor, _ = leak_tempco.prepare_tempco(folder, temperature)
 
     # both ends of the range, then the predicted code and its neighbours
     try:

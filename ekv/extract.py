@@ -337,14 +337,19 @@ def trim_need(pair, ut, membrane_c, strip_ratio, temperature_c):
 
 # Simulation
 
-def write_deck(device, corner, directory):
-    temperature, vdd = CORNERS[corner]
+def kit_library():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SimulationError("PDK_ROOT is not set")
     library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
         raise SimulationError(f"no model library at {library}")
+    return library
+
+
+def write_deck(device, corner, directory):
+    temperature, vdd = CORNERS[corner]
+    library = kit_library()
 
     area = DIFFUSION * device.width
     perimeter = 2.0 * (device.width + DIFFUSION)
@@ -410,12 +415,7 @@ def simulate(device, corner, directory):
 def passive_deck(corner, directory):
     """One degeneration body at 1 V and the membrane charged by 1 uA for 1 us."""
     temperature, _ = CORNERS[corner]
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set")
-    library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise SimulationError(f"no model library at {library}")
+    library = kit_library()
     mim = f"sky130_fd_pr__cap_mim_m3_1 W={MIM_SIDE:g} L={MIM_SIDE:g} MF=1"
     deck = [
         f"* leak passives at the {corner} corner's resistor and capacitor section",

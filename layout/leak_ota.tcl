@@ -26,9 +26,8 @@ proc drain {x y} {
 # via from metal1 to metal3, with a via2 cut of the size Magic draws
 proc stack {x y} {
     via $x $y
+    via2 $x $y
     rect metal2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Floor plan

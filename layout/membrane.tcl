@@ -17,20 +17,6 @@ proc place {name device x y offset_x offset_y args} {
     magic::gencell sky130::$device $name {*}$args
 }
 
-# via2 and via3 as Magic draws them, 0.28 and 0.32 square with the cut inside.
-# A 0.2 square of either writes no cut to GDS.
-proc via2_contact {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3_contact {x y} {
-    rect metal3 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect metal4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # extend a device's metal1 strip (centre x, 0.23 wide) from y0 to y1
 proc strip {x y0 y1} {
     rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
@@ -70,8 +56,8 @@ rect metal3 1.0 14.5 37.0 47.58
 # The metal3 island keeps 1.2 um from the bottom plate and 1.34 um from capm.
 rect metal4 18.0 12.7 20.0 47.0
 rect metal3 18.6 12.2 19.4 13.25
-via3_contact 19.0 12.95
-via2_contact 19.0 $vmem_track
+via3 19.0 12.95
+via2 19.0 $vmem_track
 
 # Input mirror
 # One diffusion of four 6/4 fingers: diode, copy, copy, diode. The copies share
@@ -174,7 +160,7 @@ rect locali 47.86 0.5 48.03 3.0
 
 # Bottom plates to the p-tap ring
 rect metal3 37.0 15.0 44.0 16.0
-via2_contact 43.6 15.5
+via2 43.6 15.5
 via 43.6 15.5 square
 rect metal1 43.3 11.3 43.9 15.7
 rect mcon 43.35 11.415 43.85 11.585
