@@ -21,7 +21,22 @@ Code        tt (us)       ss_cold (us)  ff_hot (us)
 31          0.732, 0.742  0.897, 0.910  0.619, 0.625
 ==========  ============  ============  ============
 
-Code 22 reproduces the untrimmed OTA within 0.4% at every corner, and 1.0 us lies inside the span at each corner. With the temperature coefficient put back, 0.70 us at ff_hot needs R x 1.75, which is code 0 itself, and 1.24 us at ss_cold needs R x 0.72, which only code 31 (R x 0.69) reaches. The trim search with the coefficient applied has not been run on this block yet.
+Code 22 reproduces the untrimmed OTA within 0.4% at every corner, and 1.0 us lies inside the span at each corner.
+
+Trim search
+-----------
+
+The ``trim`` bench of the neuron runs the neuron's ``leak`` circuit with the resistors' temperature coefficient put back at the corner's temperature. It simulates codes 0 and 31, draws a straight line through them (each code takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code), and then simulates the predicted code and its two neighbours. It prints the code whose mean of rising and falling tau lies nearest 1.0 us. In the CI run on a fresh clone of e1868c1, every block extracted:
+
+==========  ==============  ===============  ====  ================
+Corner      tau at code 0   tau at code 31   Code  Trimmed tau (us)
+==========  ==============  ===============  ====  ================
+tt          1.541           0.778            22    0.989, 1.000
+ss_cold     2.053           0.994            31    1.001, 0.987
+ff_hot      1.094           0.612            6     1.003, 0.994
+==========  ==============  ===============  ====  ================
+
+Every corner meets the project's row of 0.95 to 1.05 us. ss_cold needs the top code, so the trim has no range left there for mismatch; the drawn membrane's extraction (2.10 pF at tt against the MIM model's 2.0 pF) moves every corner about 5% slower than the block bench above.
 
 Switch gates on the source nodes
 --------------------------------
@@ -31,4 +46,4 @@ An on switch puts 0.75 fF of gate capacitance on its two ladder nodes and an off
 Offset
 ------
 
-The ``tau`` deck at code 22 with offset_mv printed, run for 30 mismatch samples on the extracted OTA at tt, gave -3.32 to 5.90 mV (mean 1.42 mV, sigma 2.00 mV, so -4.59 to 7.43 mV at 3 sigma). This deck loads the OTA with the bench's own bias and comparator input, not with the neuron, so the ``rest`` bench of the neuron still has to be rerun once the new ports are wired in.
+The ``tau`` deck at code 22 with offset_mv printed, run for 30 mismatch samples on the extracted OTA at tt, gave -3.32 to 5.90 mV (mean 1.42 mV, sigma 2.00 mV, so -4.59 to 7.43 mV at 3 sigma). This deck loads the OTA with the bench's own bias and comparator input. The neuron's ``rest`` bench on the whole extracted neuron gave -4.99 to 7.41 mV at 3 sigma in the CI run on e1868c1, inside the 8 mV stretch row.
