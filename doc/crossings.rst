@@ -190,3 +190,65 @@ Results
      - 0.4532
 
 Every block kept working at every crossing and no row was missed, so no block was changed for them. The widest figures are the leak time constant at ss_hot and ff_rc_high (1.36 and 1.34 us, high R, no temperature coefficient; with the coefficient applied at 85 C the resistors are 14 % lower) and the reset hold at ss_rc_low (15.3 mV, against the 20 mV of the project's ``reset_hold`` row, because the low-C corner does not help the hold device and slow transistors at 0 C do not either). The first ff_rc_high run of ``leak_ota_tau`` stopped on the bench's own operating-point window, which allowed the mirror node only up to 1.2 V; at a 1.98 V rail it sits at 1.24 V. The window now reaches 1.5 V, which still refuses the false operating points of hundreds of volts that it is there for.
+
+Drawn blocks
+------------
+
+Once all five blocks were drawn, each block's own sign-off bench was run once at the same crossings on its extracted netlist, with the configuration ``signoff/design/crossings_drawn.toml`` on commit e1868c1::
+
+    signoff sim signoff/design/crossings_drawn.toml BENCH --corner CROSSING
+
+The leak OTA ran at its untrimmed code 22. Every block worked at every crossing, and every figure lies inside the limits of its sign-off row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_hot
+     - ff_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - ``bias``
+     - ileak (uA)
+     - 0.5004
+     - 0.5026
+     - 0.5027
+     - 0.5002
+     - 0.5023
+   * - ``tau``
+     - tau, both edges, lower first (us)
+     - 1.237, 1.249
+     - 0.718, 0.726
+     - 0.781, 0.790
+     - 0.740, 0.750
+     - 1.201, 1.211
+   * - ``test``
+     - test current at its two levels, higher first (uA)
+     - 2.011, 1.962
+     - 2.075, 2.031
+     - 2.052, 1.994
+     - 1.970, 1.932
+     - 2.098, 2.054
+   * - ``kick``
+     - vmem step at each edge (mV)
+     - 0.030 to 0.097
+     - -0.132 to 0.097
+     - -0.184 to 0.133
+     - -0.052 to 0.130
+     - -0.126 to 0.082
+   * - ``delay``
+     - comparator delay (ns)
+     - 19.4
+     - 16.7
+     - 16.1
+     - 19.3
+     - 16.4
+   * - ``oneshot``
+     - refractory period (us)
+     - 0.609
+     - 0.487
+     - 0.464
+     - 0.542
+     - 0.552
