@@ -51,7 +51,7 @@ All five blocks are drawn, and every bench of the neuron simulates their extract
 
 The supply currents and loop margins at ss_cold and ff_hot for rows that bind at tt alone, the unity-gain frequencies and c_par_ff were read from the same run's logs. The supply current includes the idle test path (below).
 
-The resting offset draws its mismatch on the extracted blocks, whose extraction writes every finger as a device of its own, so each finger takes its own draw, as on silicon. It meets the 8 mV stretch row with less margin than before the redraw (-4.61 to 6.71 mV on commit 217b6fa); the trim segments and the shorter fixed resistors add to the resistors' share. `make mc` (300 samples) was not rerun on the redrawn leak OTA. The attempts that led to the present load are kept in the note Resting offset against the stretch row, in `doc/`.
+The resting offset draws its mismatch on the extracted blocks, whose extraction writes every finger as a device of its own, so each finger takes its own draw, as on silicon. It meets the 8 mV stretch row with less margin than before the redraw (-4.61 to 6.71 mV on commit 217b6fa). Which devices of the redrawn leak OTA or of the newly drawn blocks account for the difference has not been traced. `make mc` (`signoff sim signoff/neuron.toml rest --corner tt --samples 300`), run once on commit 2d23004, gave -4.84 to 7.22 mV at 3 sigma (mean 1.19 mV, sigma 2.01 mV) on the same extracted neuron, inside the 8 mV stretch row. The attempts that led to the present load are kept in the note Resting offset against the stretch row, in `doc/`.
 
 The square wave keeps 2.55 dB of margin at ff_hot, under the 3 dB at which the plan moves the leak OTA's load behind a cascode. That decision is taken on the tile, whose vmem route adds to c_par_ff. The trim reaches 1.0 us at ss_cold only with its top code 31, so it has no range left there for mismatch. Both are in the note Leak trim.
 
