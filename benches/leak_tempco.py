@@ -95,6 +95,13 @@ def prepare_tempco(folder, temperature):
     return factor, count
 
 
+def leak_deck(header, vdd):
+    """The leak bench's lines on the scaled netlist, its includes taken from the project's root."""
+    title, *body = (ROOT / "benches" / "leak.sp").read_text().splitlines()
+    body = [re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", line) for line in body]
+    return [title, f".include {header}", f".param vdd={vdd}", ".include cells_tempco.spice", *body]
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -104,10 +111,7 @@ def main():
     factor, count = prepare_tempco(folder, temperature)
 
     # the leak deck, on the scaled netlist
-    title, *body = (ROOT / "benches" / "leak.sp").read_text().splitlines()
-    body = [re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", line) for line in body]
-    deck = [title, f".include {header}", f".param vdd={vdd}", ".include cells_tempco.spice", *body]
-    (folder / "tempco.sp").write_text("\n".join(deck) + "\n")
+    (folder / "tempco.sp").write_text("\n".join(leak_deck(header, vdd)) + "\n")
 
     run = subprocess.run(["ngspice", "-b", "tempco.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "tempco.log").write_text(run.stdout + run.stderr)

@@ -10,12 +10,9 @@ from pathlib import Path
 import leak_tempco
 
 CODES = 32
-UNTRIMMED_CODE = 22
 TARGET_US = 1.0
 
 TRIAL = re.compile(r"^\s*trial_code\s*=\s*(\S+)\s+tau_rise\s*=\s*(\S+)\s+tau_fall\s*=\s*(\S+)\s*$")
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def read_trials(log):
@@ -107,16 +104,11 @@ def control(codes):
 
 def run_trials(folder, header, vdd, codes, name):
     """One ngspice run of the leak bench's circuit over the given codes."""
-    circuit = []
-    title, *body = (ROOT / "benches" / "leak.sp").read_text().splitlines()
-    for line in body:
-        if line.strip().lower() == ".control":
-            break
-        circuit.append(re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", line))
-    else:
+    deck = leak_tempco.leak_deck(header, vdd)
+    ends = [index for index, line in enumerate(deck) if line.strip().lower() == ".control"]
+    if not ends:
         raise ValueError("benches/leak.sp has no .control section")
-    deck = [title, f".include {header}", f".param vdd={vdd}", ".include cells_tempco.spice",
-            *circuit, *control(codes)]
+    deck = deck[:ends[0]] + control(codes)
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
 
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

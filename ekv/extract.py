@@ -32,7 +32,7 @@ RIPPLE = 0.1
 DEGENERATION_R = 284e3
 
 # Leak trim: the drawn range of R against the untrimmed R, code 31 to code 0
-TRIM_SPAN = (0.72, 1.75)
+TRIM_SPAN = (0.69, 1.75)
 
 # The membrane's four MIM units and one degeneration body, simulated at each
 # corner's resistor and capacitor section of the kit's library
@@ -528,7 +528,7 @@ def main(argv=None):
             parameters[name] = extract(vgs, current, device.width, device.length, ut)
         bounds = leak_bounds(parameters["nfet_01v8_lvt"], parameters["pfet_01v8"], ut, vdd)
         strip_r, membrane_c = simulate_passives(args.corner, directory)
-        strip_tt, _ = simulate_passives("tt", directory / "tt_passives") if args.corner != "tt" else (strip_r, 0)
+        strip_tt = strip_r if args.corner == "tt" else simulate_passives("tt", directory / "tt_passives")[0]
         trim = trim_need(parameters["nfet_01v8_lvt"], ut, membrane_c, strip_r / strip_tt, temperature)
     except ExtractionError as error:
         print(f"ekv: {error}", file=sys.stderr)
