@@ -12,6 +12,9 @@ import leak_tempco
 CODES = 32
 TARGET_US = 1.0
 
+ROOT = Path(__file__).resolve().parent.parent
+UNTRIMMED = re.compile(r"^\.param\s+leak_trim_code\s*=\s*(\d+)\s*$", re.MULTILINE)
+
 TRIAL = re.compile(r"^\s*trial_code\s*=\s*(\S+)\s+tau_rise\s*=\s*(\S+)\s+tau_fall\s*=\s*(\S+)\s*$")
 
 
@@ -120,29 +123,52 @@ def run_trials(folder, header, vdd, codes, name):
     return trials
 
 
+def untrimmed_code(text=None):
+    """The untrimmed code, as the benches' references set it."""
+    if text is None:
+        text = (ROOT / "benches" / "references.spice").read_text()
+    found = UNTRIMMED.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"references hold {len(found)} settings of leak_trim_code, not one")
+    code = int(found[0])
+    if not 0 <= code < CODES:
+        raise ValueError(f"untrimmed code {code} outside 0 to {CODES - 1}")
+    return code
+
+
+def search(folder, header, vdd, temperature):
+    """The trim search at one corner: the resistor factor, every trial and the chosen code.
+
+    Runs both ends of the range and the untrimmed code, then the predicted code
+    and its neighbours, on the leak bench with the coefficient put back.
+    Raises RuntimeError or ValueError when a run fails.
+    """
+    factor, _ = leak_tempco.prepare_tempco(folder, temperature)
+    span = sorted({0, untrimmed_code(), CODES - 1})
+    trials = run_trials(folder, header, vdd, span, "span")
+    guess = predicted_code({code: trials[code] for code in (0, CODES - 1)})
+    around = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES and code not in trials]
+    if around:
+        trials.update(run_trials(folder, header, vdd, around, "search"))
+    return factor, trials, nearest_code(trials)
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    factor, _ = leak_tempco.prepare_tempco(folder, temperature)
-
-    # both ends of the range, then the predicted code and its neighbours
     try:
-        trials = run_trials(folder, header, vdd, [0, CODES - 1], "span")
-        guess = predicted_code(trials)
-        around = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES and code not in trials]
-        if around:
-            trials.update(run_trials(folder, header, vdd, around, "search"))
+        factor, trials, code = search(folder, header, vdd, temperature)
     except (RuntimeError, ValueError) as error:
         print(f"trim: {error}")
         return 1
 
-    code = nearest_code(trials)
     print(f"resistor_factor = {factor:.5f}")
     print(f"tau_code0_us = {mean_tau(trials[0]):.5g}")
     print(f"tau_code31_us = {mean_tau(trials[CODES - 1]):.5g}")
+    print(f"tau_untrimmed_us = {mean_tau(trials[untrimmed_code()]):.5g}")
     print(f"trim_code = {code}")
     print(f"tau_us = {trials[code][0]:.5g}")
     print(f"tau_us = {trials[code][1]:.5g}")

@@ -77,3 +77,15 @@ def test_one_code_with_two_answers_is_refused():
 def test_no_trials_is_refused():
     with pytest.raises(ValueError):
         trim.nearest_code(trim.read_trials("Circuit: leak\n"))
+
+
+def test_untrimmed_code_is_read_from_the_references():
+    assert trim.untrimmed_code() == 22
+    assert trim.untrimmed_code(".param leak_trim_code = 7\n") == 7
+
+
+@pytest.mark.parametrize("text", ["", ".param leak_trim_code = 7\n.param leak_trim_code = 8\n",
+                                  ".param leak_trim_code = 40\n"])
+def test_untrimmed_code_refuses_none_two_or_out_of_range(text):
+    with pytest.raises(ValueError):
+        trim.untrimmed_code(text)
