@@ -11,8 +11,10 @@ COSIM := build/cosim/test_sequencer_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE := bias_mirror leak_ota membrane threshold_comparator refractory_oneshot
+TILE := lif_neuron
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(CORE:%=build/layout/%.gds)
+TILE_LAYOUT := build/layout/$(TILE).gds build/layout/$(TILE).lef
 
 # the kit must be there before anything is netlisted or drawn
 ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
@@ -40,13 +42,13 @@ symbols:
 	done
 
 # Drawn core
-# make core also checks each drawn block in its own configuration and renders
-# the layout pictures for doc/ (written by layout/render.py).
-layouts: $(LAYOUTS)
+# make core also checks each drawn block and the tile in their own configurations
+# and renders the layout pictures for doc/ (written by layout/render.py).
+layouts: $(LAYOUTS) $(TILE_LAYOUT)
 
-core: netlist $(LAYOUTS)
-	@for cell in $(CORE); do echo "== signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
-	$(PYTHON_EXE) layout/render.py doc $(LAYOUTS)
+core: netlist $(LAYOUTS) $(TILE_LAYOUT)
+	@for cell in $(CORE) $(TILE); do echo "== signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
+	$(PYTHON_EXE) layout/render.py doc $(LAYOUTS) build/layout/$(TILE).gds
 
 # Each script runs in a clean folder of its own, because Magic refuses to write
 # GDS over an older copy of the cell.
@@ -56,6 +58,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
 	@test -f build/layout/$*/$*.gds || { echo "magic wrote no $*.gds, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# The tile reads the five blocks' GDS, and writes its LEF beside its own
+build/layout/$(TILE).gds: $(LAYOUTS)
+
+build/layout/$(TILE).lef: build/layout/$(TILE).gds
+	@test -f build/layout/$(TILE)/$(TILE).lef || { echo "magic wrote no $(TILE).lef, see build/layout/$(TILE)/magic.log"; exit 1; }
+	cp build/layout/$(TILE)/$(TILE).lef $@
 
 # Test sequencer for d_cosim
 rtl: $(COSIM)
