@@ -95,11 +95,11 @@ model: all
 bist: all
 	$(PYTHON) benches/bist.py
 
-# Test sequencer through the stock OpenROAD flow, and a picture of the routed block
+# Neuron logic (test sequencer and trim register) through the stock OpenROAD flow, and a picture of the routed block
 flow:
 	$(PYTHON) flow/flow.py
-	$(PYTHON_EXE) layout/render.py build/flow build/flow/results/sky130hd/test_sequencer/base/6_final.gds
-	cp build/flow/layout_6_final.png doc/flow_test_sequencer.png
+	$(PYTHON_EXE) layout/render.py build/flow build/flow/results/sky130hd/neuron_logic/base/6_final.gds
+	cp build/flow/layout_6_final.png doc/flow_neuron_logic.png
 
 # Datasheet from whole sign-off runs and the model bench at every corner.
 # The commit is noted before the runs, since the datasheet names it.

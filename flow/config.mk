@@ -1,13 +1,15 @@
-# test_sequencer on sky130hd through the stock flow
+# neuron_logic (test sequencer and trim register) on sky130hd through the stock flow
 
-export DESIGN_NAME     = test_sequencer
-export DESIGN_NICKNAME = test_sequencer
+export DESIGN_NAME     = neuron_logic
+export DESIGN_NICKNAME = neuron_logic
 export PLATFORM        = sky130hd
 
 export PROJECT_FLOW    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export PROJECT_ROOT    := $(abspath $(PROJECT_FLOW)/..)
 
-export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/test_sequencer.sv
+export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/test_sequencer.sv \
+                         $(PROJECT_ROOT)/rtl/trim_register.sv \
+                         $(PROJECT_ROOT)/rtl/neuron_logic.sv
 export SDC_FILE        = $(PROJECT_FLOW)/constraint.sdc
 
 export CORE_UTILIZATION = 30

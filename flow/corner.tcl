@@ -1,4 +1,4 @@
-# Routed test_sequencer at one corner, with fresh parasitics
+# Routed neuron_logic at one corner, with fresh parasitics
 
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIBERTY)
@@ -31,4 +31,29 @@ foreach path_end [find_timing_paths -path_delay $::env(FLOW_SIDE) -group_path_co
 dict for {role slack} $worst {
     puts [format "slack %s %s %.4f ns" $::env(FLOW_SIDE) $role [expr {$slack * 1e9}]]
 }
+
+# Trim register pins against the clock edge at the clk pin
+# Setup is how long before the capturing edge the strobe and data must be
+# stable, hold how long after it they must stay, and clock_to_output when
+# leak_trim moves. Both sides are timed at each corner, because the tree's
+# latency moves the hold time too. These lines gate nothing.
+set period [[sta::find_clock clk] period]
+foreach side {max min} {
+    foreach port [get_ports {trim_write trim_data[*]}] {
+        set path_end [lindex [find_timing_paths -from $port -path_delay $side -group_path_count 1] 0]
+        set at_port [[[$path_end path] start_path] arrival]
+        if {$side eq "max"} {
+            set window [list setup [expr {($period - $at_port - [$path_end slack]) * 1e9}]]
+        } else {
+            set window [list hold [expr {($at_port - [$path_end slack]) * 1e9}]]
+        }
+        puts [format "port %s %s %.4f ns" [get_full_name $port] {*}$window]
+    }
+    foreach port [get_ports {leak_trim[*]}] {
+        set path_end [lindex [find_timing_paths -to $port -path_delay $side -group_path_count 1] 0]
+        puts [format "port %s clock_to_output_%s %.4f ns" [get_full_name $port] $side \
+                  [expr {[[$path_end path] arrival] * 1e9}]]
+    }
+}
+
 puts "timing done"

@@ -1,4 +1,4 @@
-"""Runs test_sequencer through the stock OpenROAD flow and prints its route and slack figures."""
+"""Runs the neuron logic through the stock OpenROAD flow and prints its route and slack figures."""
 
 import json
 import math
@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
-RESULTS = WORK / "results" / "sky130hd" / "test_sequencer" / "base"
-LOGS = WORK / "logs" / "sky130hd" / "test_sequencer" / "base"
+RESULTS = WORK / "results" / "sky130hd" / "neuron_logic" / "base"
+LOGS = WORK / "logs" / "sky130hd" / "neuron_logic" / "base"
 
 FLOW_SECONDS = 220
 CORNER_SECONDS = 30

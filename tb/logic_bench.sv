@@ -1,4 +1,4 @@
-// Self-checking testbench of test_sequencer around the neuron model.
+// Self-checking testbench of the neuron's logic (test sequencer and trim register) around the neuron model.
 
 `timescale 1ns / 1ps
 
@@ -8,6 +8,7 @@ module logic_bench;
     localparam int  WINDOW      = 256;
     localparam int  MAX_EDGES   = 1 << 16;
     localparam real LIMIT_NS    = MAX_EDGES * PERIOD_NS;
+    localparam logic [4:0] UNTRIMMED = 5'd22;
 
     logic       clk            = 1'b0;
     logic       rst_n          = 1'b1;
@@ -15,6 +16,8 @@ module logic_bench;
     logic       directed       = 1'b0;
     logic       directed_spike = 1'b0;
     real        i_in           = 0.0;
+    logic       trim_write     = 1'b0;
+    logic [4:0] trim_data      = 5'd0;
 
     logic       model_spike;
     real        v_mem;
@@ -23,6 +26,7 @@ module logic_bench;
     logic       busy;
     logic       done;
     logic [7:0] count;
+    logic [4:0] leak_trim;
 
     assign spike = directed ? directed_spike : model_spike;
 
@@ -34,15 +38,18 @@ module logic_bench;
         .v_mem   (v_mem)
     );
 
-    test_sequencer dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .spike   (spike),
-        .test_en (test_en),
-        .busy    (busy),
-        .done    (done),
-        .count   (count)
+    neuron_logic dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .spike      (spike),
+        .trim_write (trim_write),
+        .trim_data  (trim_data),
+        .test_en    (test_en),
+        .busy       (busy),
+        .done       (done),
+        .count      (count),
+        .leak_trim  (leak_trim)
     );
 
     // Clock
@@ -70,6 +77,7 @@ module logic_bench;
     logic       expect_busy  = 1'b0;
     logic       expect_done  = 1'b0;
     logic [7:0] expect_count = 8'd0;
+    logic [4:0] expect_trim  = UNTRIMMED;
 
     function automatic bit sampled_rise(input int m);
         return m >= 1 && spike_sampled[m] && !spike_sampled[m - 1];
@@ -86,6 +94,7 @@ module logic_bench;
         expect_busy  <= 1'b0;
         expect_done  <= 1'b0;
         expect_count <= 8'd0;
+        expect_trim  <= UNTRIMMED;
     end
 
     always @(posedge clk) begin
@@ -93,6 +102,8 @@ module logic_bench;
         if (edge_number == MAX_EDGES) $fatal(1, "logic_bench: more than %0d clock edges", MAX_EDGES);
         spike_sampled[edge_number] = rst_n && spike;
         start_sampled[edge_number] = rst_n && start;
+
+        if (rst_n && trim_write) expect_trim <= trim_data;
 
         if (rst_n) begin
             if (expect_busy) begin
@@ -115,7 +126,7 @@ module logic_bench;
     // Checks
     int    failures = 0;
     string case_name = "power-up";
-    bit    [3:0] reported;
+    bit    [4:0] reported;
 
     task automatic begin_case(input string name);
         case_name = name;
@@ -153,6 +164,7 @@ module logic_bench;
         compare(1, "busy", busy, expect_busy);
         compare(2, "done", done, expect_done);
         compare(3, "count", count, expect_count);
+        compare(4, "leak_trim", leak_trim, expect_trim);
     end
 
     // Window helpers
@@ -306,12 +318,102 @@ module logic_bench;
         $display("%s: count %0d", case_name, count);
     endtask
 
+    // Trim register cases
+    // Called on a falling edge. The code is written on the next rising edge
+    // and checked on the falling edge after it.
+    task automatic write_trim(input logic [4:0] code);
+        trim_data  = code;
+        trim_write = 1'b1;
+        idle(1);
+        trim_write = 1'b0;
+        expect_value("leak_trim", $sformatf("after writing %0d", code), leak_trim, code);
+    endtask
+
+    // Every bit set and cleared next to bits of the other value
+    task automatic trim_writes();
+        logic [4:0] codes [] = '{5'd0, 5'd31, 5'd10, 5'd21, 5'd1, 5'd2, 5'd4, 5'd8, 5'd16,
+                                 5'd30, 5'd29, 5'd27, 5'd23, 5'd15, UNTRIMMED};
+        begin_case("trim writes");
+        expect_value("leak_trim", "after power-up reset", leak_trim, UNTRIMMED);
+        foreach (codes[index]) write_trim(codes[index]);
+        idle(2);
+    endtask
+
+    // A strobe held high loads a new code on every edge.
+    task automatic trim_writes_back_to_back();
+        logic [4:0] codes [] = '{5'd3, 5'd12, 5'd17, 5'd24};
+        begin_case("trim writes back to back");
+        trim_write = 1'b1;
+        foreach (codes[index]) begin
+            trim_data = codes[index];
+            idle(1);
+            expect_value("leak_trim", "with write held high", leak_trim, codes[index]);
+        end
+        trim_write = 1'b0;
+        idle(2);
+    endtask
+
+    task automatic trim_hold();
+        begin_case("trim hold");
+        write_trim(5'd9);
+        for (int code = 31; code >= 0; code--) begin
+            trim_data = code;
+            idle(1);
+            expect_value("leak_trim", $sformatf("with write low and data %0d", code), leak_trim, 5'd9);
+        end
+        idle(2);
+    endtask
+
+    // Reset must win over a write strobe held high through it.
+    task automatic trim_reset();
+        begin_case("trim reset");
+        write_trim(5'd5);
+        idle(1);
+        trim_data  = 5'd27;
+        trim_write = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        expect_value("leak_trim", "as reset is asserted", leak_trim, UNTRIMMED);
+        idle(3);
+        expect_value("leak_trim", "in reset with write high", leak_trim, UNTRIMMED);
+        trim_write = 1'b0;
+        rst_n = 1'b1;
+        idle(2);
+        expect_value("leak_trim", "after reset", leak_trim, UNTRIMMED);
+    endtask
+
+    // Boot logic can write the code on the first edge after reset, with the
+    // strobe already high while reset is still asserted.
+    task automatic trim_write_at_release();
+        begin_case("trim write as reset is released");
+        write_trim(5'd7);
+        rst_n      = 1'b0;
+        trim_data  = 5'd13;
+        trim_write = 1'b1;
+        idle(2);
+        expect_value("leak_trim", "in reset", leak_trim, UNTRIMMED);
+        rst_n = 1'b1;
+        idle(1);
+        trim_write = 1'b0;
+        expect_value("leak_trim", "after the first edge out of reset", leak_trim, 5'd13);
+        idle(4);
+        expect_value("leak_trim", "four cycles later", leak_trim, 5'd13);
+    endtask
+
     // Run
     initial begin
         $timeformat(-9, 1, " ns", 0);
         #1 rst_n = 1'b0;
         idle(4);
         rst_n = 1'b1;
+        idle(4);
+
+        trim_writes();
+        trim_writes_back_to_back();
+        trim_hold();
+        trim_reset();
+        trim_write_at_release();
+        $display("trim register: leak_trim %0d", leak_trim);
         idle(4);
 
         normal_window();

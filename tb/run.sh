@@ -1,13 +1,13 @@
 #!/bin/sh
-# Compiles and runs one Icarus testbench of the sequencer: sh tb/run.sh logic|reset
+# Compiles and runs one Icarus testbench of the neuron logic: sh tb/run.sh logic|reset
 set -u
 cd "$(dirname "$0")/.." || exit 1
 
 case "${1:-}" in
     logic) top=logic_bench; figure=failures
-           sources="rtl/test_sequencer.sv model/lif_model.sv tb/logic_bench.sv" ;;
+           sources="rtl/test_sequencer.sv rtl/trim_register.sv rtl/neuron_logic.sv model/lif_model.sv tb/logic_bench.sv" ;;
     reset) top=reset_bench; figure=unknown_outputs
-           sources="rtl/test_sequencer.sv tb/reset_bench.sv" ;;
+           sources="rtl/test_sequencer.sv rtl/trim_register.sv rtl/neuron_logic.sv tb/reset_bench.sv" ;;
     *)     echo "usage: sh tb/run.sh logic|reset" >&2; exit 2 ;;
 esac
 

@@ -53,6 +53,10 @@ def test_worst_setup_in_either_order(name):
     assert flow.worst_slack(case(name), "max") == pytest.approx(2.5)
 
 
+def test_port_lines_not_read_as_slack():
+    assert flow.worst_slack(case("timing_port_lines.log"), "min") == pytest.approx(0.1632)
+
+
 @pytest.mark.parametrize("name", ["timing_removal_worst.log", "timing_hold_worst.log"])
 def test_worst_hold_in_either_order(name):
     assert flow.worst_slack(case(name), "min") == pytest.approx(-0.04)
