@@ -1,4 +1,4 @@
-// Self-checking testbench of the neuron's logic (test sequencer and trim register) around the neuron model.
+// Self-checking testbench of the neuron logic around the neuron model.
 
 `timescale 1ns / 1ps
 
@@ -329,7 +329,7 @@ module logic_bench;
         expect_value("leak_trim", $sformatf("after writing %0d", code), leak_trim, code);
     endtask
 
-    // Every bit set and cleared next to bits of the other value
+    // All-zero, all-one, alternating, walking-one and walking-zero codes
     task automatic trim_writes();
         logic [4:0] codes [] = '{5'd0, 5'd31, 5'd10, 5'd21, 5'd1, 5'd2, 5'd4, 5'd8, 5'd16,
                                  5'd30, 5'd29, 5'd27, 5'd23, 5'd15, UNTRIMMED};
