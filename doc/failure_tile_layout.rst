@@ -1,0 +1,32 @@
+Tile layout, first checks
+=========================
+
+The tile is drawn by ``layout/lif_neuron.tcl``, which reads the five blocks'
+GDS, places them in two rows and wires their pins. The first three builds
+failed before the tile passed DRC, LVS and its LEF check.
+
+Pins read as the one-shot's box
+-------------------------------
+
+The script first read each block's bounding box in one pass and its labels in
+a second, loading every block twice. On the second load Magic printed "The box
+is not in the same coordinate system as the window", and ``findlabel`` left
+the box where it was, so every label of the first four blocks came back as the
+last box set, the one-shot's bounding box. The trim pins and e_leak were drawn
+across half of the leak OTA. The script now visits each block once, reads its box and
+then its labels, and stops with an error when ``findlabel`` leaves the box
+where it was set.
+
+Via stacks beside the pin
+-------------------------
+
+With the pins read right, ``signoff run signoff/lif_neuron.toml --only
+drc,lvs,lef`` failed LVS on irefr and ileak, whose two halves were left apart,
+and DRC on a metal1 spacing at the leak OTA's inp. Three stacks had been put
+beside their pins, on metal1 that the merged outline of the block showed as
+one piece: the one-shot's ibias stack landed on the strip next to the ibias
+line, the leak OTA's ibias stack 0.45 um off its pin, and the e_leak stack
+0.4 um off the inp label, where its pad came within 0.14 um of another net.
+Every stack now sits on the centre of its pin with its metal1 pad inside the
+pin, and the metal3 above it fits between the leak OTA's trim lines (0.38 um
+to the nearer one).
