@@ -190,6 +190,12 @@ proc track {y x_from x_to} {
     via3 $x_to $y
     rect metal4 [expr {min($x_from, $x_to) - 0.3}] [expr {$y - 0.3}] [expr {max($x_from, $x_to) + 0.3}] [expr {$y + 0.3}]
 }
+# up or down from one point to a metal4 track, along it, and down or up to the other
+proc route {from_x from_y y to_x to_y} {
+    down $from_x $from_y $y
+    track $y $from_x $to_x
+    down $to_x $y $to_y
+}
 set track_y [expr {max($top_row + [height refractory_oneshot], $top_row + [height threshold_comparator]) + 2.0}]
 
 # ileak: metal2 pin at the bias mirror's top edge to the leak OTA's ibias near its
@@ -201,10 +207,7 @@ via2 $from_x $from_y
 set to_x [pin_x leak_ota ibias]
 set to_y [pin_y leak_ota ibias]
 stack $to_x $to_y h
-set y [expr {$track_y + 6.0}]
-down $from_x $from_y $y
-track $y $from_x $to_x
-down $to_x $y $to_y
+route $from_x $from_y [expr {$track_y + 6.0}] $to_x $to_y
 
 # icomp: bias mirror's top edge to the comparator's ibias, stacked inside its bottom edge
 lassign $pin(bias_mirror,icomp) x0 y0 x1 y1
@@ -213,10 +216,7 @@ via2 $from_x $from_y
 set to_x [pin_x threshold_comparator ibias]
 set to_y [expr {[lindex $pin(threshold_comparator,ibias) 1] + 1.5}]
 stack $to_x $to_y
-set y [expr {$track_y + 4.5}]
-down $from_x $from_y $y
-track $y $from_x $to_x
-down $to_x $y $to_y
+route $from_x $from_y [expr {$track_y + 4.5}] $to_x $to_y
 
 # irefr and itest leave the bias mirror's left edge on metal1 into the gap
 lassign $pin(bias_mirror,irefr) x0 y0 x1 y1
@@ -227,10 +227,7 @@ stack $from_x $from_y h
 set to_x [pin_x refractory_oneshot ibias]
 set to_y [pin_y refractory_oneshot ibias]
 stack $to_x $to_y h
-set y [expr {$track_y + 1.5}]
-down $from_x $from_y $y
-track $y $from_x $to_x
-down $to_x $y $to_y
+route $from_x $from_y [expr {$track_y + 1.5}] $to_x $to_y
 
 lassign $pin(bias_mirror,itest) x0 y0 x1 y1
 set from_x [expr {$x0 - 2.8}]
@@ -258,10 +255,7 @@ stack $from_x $from_y h
 set to_x [expr {[pin_x refractory_oneshot fire] - 1.35}]
 set to_y [pin_y refractory_oneshot fire]
 stack $to_x $to_y h
-set y $track_y
-down $from_x $from_y $y
-track $y $from_x $to_x
-down $to_x $y $to_y
+route $from_x $from_y $track_y $to_x $to_y
 
 # Tile pins
 # Signals leave on the top and bottom edges only, so that abutting tiles touch
