@@ -28,6 +28,7 @@ module lif_model #(
     real t_refractory;
     real v_reset;
     real v_start;
+    real trim_code;
 
     real sweep_dv [0:MAX_POINTS-1];
     real sweep_current [0:MAX_POINTS-1];
@@ -38,6 +39,8 @@ module lif_model #(
     // Lines starting with # are comments.
     // A missing or unknown name stops the simulation, so a model never runs
     // on a default.
+    // trim_code is the leak trim code that the sweep and tau were taken at.
+    // The model does not use it, but it is required so that every file names its code.
     task automatic read_parameters();
         int    file;
         int    fields;
@@ -75,12 +78,15 @@ module lif_model #(
             else if (name == "t_refractory") begin t_refractory = value; found |= 1 << 6; end
             else if (name == "v_reset")      begin v_reset      = value; found |= 1 << 7; end
             else if (name == "v_start")      begin v_start      = value; found |= 1 << 8; end
+            else if (name == "trim_code")    begin trim_code    = value; found |= 1 << 9; end
             else $fatal(1, "lif_model: unknown parameter %s", name);
         end
         $fclose(file);
-        if (found != 9'h1ff) $fatal(1, "lif_model: parameters missing (mask %h)", found);
+        if (found != 10'h3ff) $fatal(1, "lif_model: parameters missing (mask %h)", found);
         if (points < 2) $fatal(1, "lif_model: the leak sweep has %0d points", points);
         if (capacitance <= 0.0) $fatal(1, "lif_model: capacitance %g", capacitance);
+        if (trim_code < 0.0 || trim_code > 31.0 || trim_code != $floor(trim_code))
+            $fatal(1, "lif_model: leak trim code %g", trim_code);
     endtask
 
     // Leak current at V - E_leak, linear between sweep points

@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
 
 # Inputs of the comparison, in A
 RATE_INPUTS = (1e-6, 2e-6, 4e-6)
@@ -154,22 +157,54 @@ def error_pct(model, transistor):
 
 # Decks
 
-NEURON_BLOCKS = """\
-xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
-xleak vdd 0 ileak e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
-xmembrane vdd 0 iin itest test_en vmem membrane
-xcomparator vdd 0 icomp vmem v_thr fire threshold_comparator
-xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
-"""
+TITLE = re.compile(r"^\*")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
+TILE = re.compile(r"^\s*\.subckt\s+lif_neuron\s", re.IGNORECASE | re.MULTILINE)
 
-REFERENCES = """\
-vdd vdd 0 {vdd}
-xreferences 0 iref v_thr v_reset bench_references
-xload 0 spike bench_spike_load
-veleak eleak_source 0 %(e_leak)g
-releak eleak_source e_leak 1k
-"""
+NEURON_NETLIST = "netlist/lif_neuron.spice"
+REFERENCES = "benches/references.spice"
+
+
+def set_parameters(lines, settings):
+    """The lines with each named .param given its value; every name must be set exactly once."""
+    found = set()
+    result = []
+    for line in lines:
+        match = PARAMETER.match(line)
+        if match and match.group(1) in settings:
+            name = match.group(1)
+            if name in found:
+                raise BenchError(f".param {name} is set twice")
+            found.add(name)
+            line = f".param {name} = {settings[name]:.9g}"
+        result.append(line)
+    missing = sorted(set(settings) - found)
+    if missing:
+        raise BenchError(f"no .param {', '.join(missing)}")
+    return result
+
+
+def fill_deck(text, header, vdd, netlist, references, settings, tile):
+    """A bench deck with the corner's header, supply and netlist, its includes and its settings.
+
+    The deck's own include of the neuron's top is left out when the netlist brings
+    the extracted tile, since two definitions of lif_neuron would clash.
+    """
+    lines = text.splitlines()
+    if not lines or not TITLE.match(lines[0]):
+        raise BenchError("the deck has no title line")
+    title, *body = lines
+    filled = [title, f".include {header}", f".param vdd={vdd}", f".include {netlist}"]
+    for line in set_parameters(body, settings):
+        match = INCLUDE.match(line)
+        if match:
+            path = match.group(1)
+            if path == NEURON_NETLIST and tile:
+                continue
+            line = f".include {references if path == REFERENCES else ROOT / path}"
+        filled.append(line)
+    return "\n".join(filled) + "\n"
 
 
 class Simulator:
@@ -178,186 +213,95 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
+        self.tile = bool(TILE.search(Path(netlist).read_text()))
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
-    def run(self, name, title, body):
-        deck = "\n".join([
-            f"* {title}",
-            f".include {self.header}",
-            f".param vdd={self.vdd}",
-            f".include {self.netlist}",
-            f".include {ROOT / 'netlist' / 'lif_neuron.spice'}",
-            f".include {ROOT / 'benches' / 'references.spice'}",
-            body,
-            ".end",
-        ])
-        (self.folder / f"{name}.sp").write_text(deck + "\n")
+    def references(self, code):
+        """The bench references with the leak trim code set, in the run folder."""
+        path = self.folder / f"references_code{code}.spice"
+        lines = (ROOT / REFERENCES).read_text().splitlines()
+        path.write_text("\n".join(set_parameters(lines, {"leak_trim_code": code})) + "\n")
+        return path
+
+    def run(self, deck, name, code, settings=None, data=None):
+        """Runs a deck of benches/ as name.sp at the trim code; a data file it writes becomes name.dat."""
+        text = fill_deck((ROOT / "benches" / deck).read_text(), self.header, self.vdd, self.netlist,
+                         self.references(code), settings or {}, self.tile)
+        (self.folder / f"{name}.sp").write_text(text)
+        if data:
+            (self.folder / data).unlink(missing_ok=True)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                 capture_output=True, text=True, timeout=600)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
+        if data:
+            written = self.folder / data
+            if not written.exists():
+                raise BenchError(f"{name}: ngspice wrote no {data}, see {name}.log")
+            return written.replace(self.folder / f"{name}.dat")
         return log
 
 
-def leak_sweep(simulator):
-    """Current into vmem from every block against vmem - E_leak, no input.
-
-    V_thr sits near the rail so that the one-shot never holds vmem during the sweep.
-    """
-    body = (REFERENCES % {"e_leak": E_LEAK}).replace("xreferences 0 iref v_thr v_reset bench_references",
-                                                    "xreferences 0 iref v_thr_unused v_reset bench_references\n"
-                                                    "vthreshold v_thr 0 {vdd - 0.05}")
-    body += f"""
-rinput iin 0 1G
-rtest test_en 0 1k
-vmembrane vmem 0 {E_LEAK}
-{NEURON_BLOCKS}
-.control
-dc vmembrane {E_LEAK + SWEEP_LOW:.4f} {E_LEAK + SWEEP_HIGH:.4f} {SWEEP_STEP}
-let into_vmem = i(vmembrane)
-wrdata sweep.dat into_vmem
-.endc"""
-    simulator.run("sweep", "leak sweep of the whole vmem node", body)
-    rows = read_columns(simulator.folder / "sweep.dat", 2)
+def leak_sweep(simulator, code, name="sweep"):
+    """Current into vmem from every block against vmem - E_leak, no input."""
+    settings = {"e_leak_level": E_LEAK, "sweep_low": SWEEP_LOW, "sweep_high": SWEEP_HIGH, "sweep_step": SWEEP_STEP}
+    rows = read_columns(simulator.run("model_sweep.sp", name, code, settings, data="sweep.dat"), 2)
     dv = [row[0] - E_LEAK for row in rows]
     current = [row[1] for row in rows]
     expected = round((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP) + 1
     if len(dv) != expected:
-        raise BenchError(f"sweep has {len(dv)} points, not {expected}")
+        raise BenchError(f"{name} has {len(dv)} points, not {expected}")
     return dv, current
 
 
-def leak_tau(simulator):
+def leak_tau(simulator, code, name="tau"):
     """tau of the whole neuron from the leak bench, rising and falling."""
-    title, *body = (ROOT / "benches" / "leak.sp").read_text().splitlines()
-    body = [line for line in body
-            if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
-    log = simulator.run("tau", "leak time constant of the whole neuron", "\n".join(body))
-    return figures(log, "tau_us", 2)
+    return figures(simulator.run("leak.sp", name, code), "tau_us", 2)
 
 
-def test_source(simulator):
+def test_source(simulator, code):
     """Test current and input mirror gain into vmem held at TEST_LEVEL."""
-    body = REFERENCES % {"e_leak": E_LEAK}
-    body += f"""
-vtest test_en 0 pwl(0 0 1u 0 1.01u {{vdd}} 2u {{vdd}} 2.01u 0)
-iinput iin 0 pwl(0 0 3u 0 3.01u 2u)
-rinput iin 0 1G
-vmembrane vmem 0 {TEST_LEVEL}
-xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xmembrane vdd 0 iin itest test_en vmem membrane
-.control
-tran 5n 4u
-meas tran idle avg i(vmembrane) from=0.5u to=1u
-meas tran testing avg i(vmembrane) from=1.5u to=2u
-meas tran input avg i(vmembrane) from=3.5u to=4u
-let test_current = testing - idle
-let mirror_gain = (input - idle) / 2u
-echo "test_current = $&test_current"
-echo "mirror_gain = $&mirror_gain"
-.endc"""
-    log = simulator.run("test_source", "test current and input mirror gain", body)
+    log = simulator.run("model_test.sp", "test_source", code, {"test_level": TEST_LEVEL})
     return figures(log, "test_current", 1)[0], figures(log, "mirror_gain", 1)[0]
 
 
-def comparator_trip(simulator):
+def comparator_trip(simulator, code):
     """Comparator trip point against V_thr, from a DC sweep of its input."""
-    half = simulator.vdd / 2
-    body = REFERENCES % {"e_leak": E_LEAK}
-    body += f"""
-vmembrane vmem 0 1.2
-xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xcomparator vdd 0 icomp vmem v_thr fire threshold_comparator
-cfire fire 0 2f
-.control
-dc vmembrane 1.1 1.3 0.0005
-wrdata trip.dat v(fire)
-.endc"""
-    simulator.run("trip", "comparator trip point", body)
-    rows = read_columns(simulator.folder / "trip.dat", 2)
-    return first_edge(rising_edges([row[0] for row in rows], [row[1] for row in rows], half), 0.0,
+    rows = read_columns(simulator.run("model_trip.sp", "trip", code, data="trip.dat"), 2)
+    return first_edge(rising_edges([row[0] for row in rows], [row[1] for row in rows], simulator.vdd / 2), 0.0,
                       "the comparator's output")
 
 
-def comparator_delay(simulator, v_trip, slope):
+def comparator_delay(simulator, code, v_trip, slope, name="delay"):
     """From vmem crossing the trip point to spike, with vmem ramped at the neuron's slope."""
-    half = simulator.vdd / 2
-    start = v_trip - 0.1
-    ramp_time = 0.2 / slope
-    body = REFERENCES % {"e_leak": E_LEAK}
-    body += f"""
-vramp ramp_source 0 pwl(0 {start:.5f} 1u {start:.5f} {1e-6 + ramp_time:.4e} {start + 0.2:.5f})
-rramp ramp_source vmem 1k
-rinput iin 0 1G
-rtest test_en 0 1k
-{NEURON_BLOCKS}
-.control
-tran 0.5n {1e-6 + ramp_time:.4e}
-meas tran crossing when v(vmem)={v_trip:.5f} rise=1 from=1u
-meas tran spike_rise when v(spike)={half:.4f} rise=1 from=1u
-let delay = spike_rise - crossing
-echo "delay = $&delay"
-.endc"""
-    log = simulator.run("delay", "comparator and one-shot delay at the neuron's slope", body)
-    return figures(log, "delay", 1)[0]
+    settings = {"e_leak_level": E_LEAK, "trip_level": v_trip, "ramp_slope": slope}
+    return figures(simulator.run("model_delay.sp", name, code, settings), "delay", 1)[0]
 
 
-def refractory(simulator):
+def refractory(simulator, code, name="refractory"):
     """Spike width and the level vmem is held at, one-shot fired from the comparator's buffer."""
-    half = simulator.vdd / 2
-    body = REFERENCES % {"e_leak": E_LEAK}
-    body += f"""
-vfire fire_in 0 pwl(0 {{vdd}} 1u {{vdd}} 1.002u 0 1.04u 0 1.042u {{vdd}})
-xfire_p fire fire_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfire_n fire fire_in 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rinput iin 0 1G
-rtest test_en 0 1k
-xbias vdd 0 iref ileak icomp irefr itest bias_mirror
-xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={{leak_trim_code}}
-xleak vdd 0 ileak e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 leak_ota
-xmembrane vdd 0 iin itest test_en vmem membrane
-xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
-.control
-tran 1n 2.5u
-meas tran spike_rise when v(spike)={half:.4f} rise=1 from=0.9u
-meas tran spike_fall when v(spike)={half:.4f} fall=1 from=0.9u
-let width = spike_fall - spike_rise
-let hold_time = spike_fall - 20n
-meas tran held_level find v(vmem) at=$&hold_time
-echo "width = $&width"
-echo "held = $&held_level"
-.endc"""
-    log = simulator.run("refractory", "refractory period and reset level", body)
+    log = simulator.run("model_refractory.sp", name, code, {"e_leak_level": E_LEAK})
     return figures(log, "width", 1)[0], figures(log, "held", 1)[0]
 
 
-def transistor_spikes(simulator, name, source, stop):
-    half = simulator.vdd / 2
-    body = REFERENCES % {"e_leak": E_LEAK}
-    body += f"""
-iinput iin 0 {source}
-rinput iin 0 1G
-rtest test_en 0 1k
-{NEURON_BLOCKS}
-.control
-tran 5n {stop:.4e}
-wrdata {name}.dat v(spike)
-.endc"""
-    simulator.run(name, f"transistor neuron, {name}", body)
-    rows = read_columns(simulator.folder / f"{name}.dat", 2)
-    return rising_edges([row[0] for row in rows], [row[1] for row in rows], half)
+def transistor_spikes(simulator, code, name, start, level, delay, rise, stop):
+    """Rising edges of spike for an input held at start until delay, then brought to level over rise."""
+    settings = {"e_leak_level": E_LEAK, "input_start": start, "input_level": level, "input_delay": delay,
+                "input_rise": rise, "stop_time": stop}
+    rows = read_columns(simulator.run("model_rate.sp", name, code, settings, data="spikes.dat"), 2)
+    return rising_edges([row[0] for row in rows], [row[1] for row in rows], simulator.vdd / 2)
 
 
 # Model
 
 class Model:
-    def __init__(self, folder):
+    def __init__(self, folder, parameters="model_parameters.txt"):
         self.folder = Path(folder)
-        self.binary = self.folder / "rate_bench.vvp"
+        self.binary = self.folder / f"{Path(parameters).stem}.vvp"
         command = ["iverilog", "-g2012", "-o", str(self.binary),
-                   f"-Prate_bench.PARAMETERS=\"{self.folder / 'model_parameters.txt'}\"",
+                   f"-Prate_bench.PARAMETERS=\"{self.folder / parameters}\"",
                    str(ROOT / "model" / "lif_model.sv"), str(ROOT / "model" / "rate_bench.sv")]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
@@ -376,58 +320,80 @@ class Model:
 def write_parameters(path, parameters, dv, current, corner):
     lines = [f"# written by model/model_bench.py at {corner} from block benches of the extracted core"]
     for name, value in parameters.items():
-        lines.append(f"{name} {value:.6e}")
+        lines.append(f"{name} {value}" if isinstance(value, int) else f"{name} {value:.6e}")
     for x, y in zip(dv, current):
         lines.append(f"leak {x:.4f} {y:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# Block benches at one code
+
+class Blocks:
+    """The model's parameters from the block benches at one trim code."""
+
+    def __init__(self, simulator, code, i_test, mirror_gain, v_trip, suffix=""):
+        self.code = code
+        self.dv, self.current = leak_sweep(simulator, code, f"sweep{suffix}")
+        self.gm = -slope_at_zero(self.dv, self.current, GM_WINDOW)
+        self.tail = tail_current(self.current)
+        self.taus = leak_tau(simulator, code, f"tau{suffix}")
+        self.capacitance = self.gm * sum(self.taus) / len(self.taus) * 1e-6
+        self.v_start = E_LEAK + zero_crossing(self.dv, self.current)
+
+        nearest = min(range(len(self.dv)), key=lambda index: abs(self.dv[index] - (v_trip - E_LEAK)))
+        self.slope = (mirror_gain * RATE_INPUTS[0] + self.current[nearest]) / self.capacitance
+        if self.slope <= 0:
+            raise BenchError(f"the neuron does not reach the trip point at {RATE_INPUTS[0] * 1e6:g} uA, code {code}")
+        self.t_delay = comparator_delay(simulator, code, v_trip, self.slope, f"delay{suffix}")
+        self.t_refractory, self.v_reset = refractory(simulator, code, f"refractory{suffix}")
+
+        self.parameters = {
+            "trim_code": code, "capacitance": self.capacitance, "e_leak": E_LEAK, "mirror_gain": mirror_gain,
+            "i_test": i_test, "v_trip": v_trip, "t_delay": self.t_delay,
+            "t_refractory": self.t_refractory, "v_reset": self.v_reset, "v_start": self.v_start,
+        }
+
+    def write(self, path, corner):
+        write_parameters(path, self.parameters, self.dv, self.current, corner)
+
+
+def step_rate(simulator, model, code, current, name):
+    """Transistor and model rates for an input step of current, in Hz."""
+    stop = INPUT_DELAY + run_time(current)
+    edges = transistor_spikes(simulator, code, name, 0.0, current, INPUT_DELAY, 10e-9, stop)
+    return rate(edges, INPUT_DELAY), rate(model.spikes(run_time(current), current=current), 0.0)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                          float(os.environ["SIGNOFF_VDD"]))
+    header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    simulator = Simulator(folder, header, os.environ["SIGNOFF_NETLIST"], vdd)
     try:
-        # Block benches
-        dv, current = leak_sweep(simulator)
-        gm = -slope_at_zero(dv, current, GM_WINDOW)
-        tail = tail_current(current)
-        taus = leak_tau(simulator)
-        capacitance = gm * sum(taus) / len(taus) * 1e-6
-        v_start = E_LEAK + zero_crossing(dv, current)
-        i_test, mirror_gain = test_source(simulator)
-        v_trip = comparator_trip(simulator)
-        leak_at_trip = current[min(range(len(dv)), key=lambda index: abs(dv[index] - (v_trip - E_LEAK)))]
-        slope = (mirror_gain * RATE_INPUTS[0] + leak_at_trip) / capacitance
-        if slope <= 0:
-            raise BenchError(f"the neuron does not reach the trip point at {RATE_INPUTS[0] * 1e6:g} uA")
-        t_delay = comparator_delay(simulator, v_trip, slope)
-        t_refractory, v_reset = refractory(simulator)
+        untrimmed = trim.untrimmed_code()
 
-        parameters = {
-            "capacitance": capacitance, "e_leak": E_LEAK, "mirror_gain": mirror_gain,
-            "i_test": i_test, "v_trip": v_trip, "t_delay": t_delay,
-            "t_refractory": t_refractory, "v_reset": v_reset, "v_start": v_start,
-        }
-        write_parameters(folder / "model_parameters.txt", parameters, dv, current, corner)
-        print(f"capacitance_pf = {capacitance * 1e12:.5g}")
-        print(f"gm_us = {gm * 1e6:.5g}")
-        print(f"tail_ua = {tail * 1e6:.5g}")
+        # Block benches at the untrimmed code
+        i_test, mirror_gain = test_source(simulator, untrimmed)
+        v_trip = comparator_trip(simulator, untrimmed)
+        blocks = Blocks(simulator, untrimmed, i_test, mirror_gain, v_trip)
+        blocks.write(folder / "model_parameters.txt", corner)
+        print(f"capacitance_pf = {blocks.capacitance * 1e12:.5g}")
+        print(f"gm_us = {blocks.gm * 1e6:.5g}")
+        print(f"tail_ua = {blocks.tail * 1e6:.5g}")
         print(f"v_trip = {v_trip:.5g}")
-        print(f"slope_v_per_us = {slope * 1e-6:.5g}")
-        print(f"t_delay_ns = {t_delay * 1e9:.5g}")
-        print(f"t_refractory_us = {t_refractory * 1e6:.5g}")
-        print(f"v_reset = {v_reset:.5g}")
+        print(f"slope_v_per_us = {blocks.slope * 1e-6:.5g}")
+        print(f"t_delay_ns = {blocks.t_delay * 1e9:.5g}")
+        print(f"t_refractory_us = {blocks.t_refractory * 1e6:.5g}")
+        print(f"v_reset = {blocks.v_reset:.5g}")
         print(f"i_test_ua = {i_test * 1e6:.5g}")
         print(f"mirror_gain = {mirror_gain:.5g}")
 
         # Model and transistors at the same inputs
         model = Model(folder)
         for index, current_in in enumerate((*RATE_INPUTS, LOW_INPUT)):
-            stop = INPUT_DELAY + run_time(current_in)
-            source = f"pwl(0 0 {INPUT_DELAY:.3e} 0 {INPUT_DELAY + 10e-9:.3e} {current_in:.4e})"
-            transistor = rate(transistor_spikes(simulator, f"rate_{index}", source, stop), INPUT_DELAY)
-            predicted = rate(model.spikes(run_time(current_in), current=current_in), 0.0)
+            transistor, predicted = step_rate(simulator, model, untrimmed, current_in, f"rate_{index}")
             error = error_pct(predicted, transistor)
             print(f"rate_transistor_mhz_{rate_label(current_in)} = {transistor * 1e-6:.5g}")
             print(f"rate_model_mhz_{rate_label(current_in)} = {predicted * 1e-6:.5g}")
@@ -437,13 +403,38 @@ def main():
                 print(f"rate_error_low_pct = {error:.4g}")
 
         # Rheobase from a slow input ramp, first spike in each
-        source = f"pwl(0 {RAMP_START:.4e} {RAMP_DELAY:.3e} {RAMP_START:.4e} {RAMP_STOP:.3e} {ramp_current(RAMP_STOP):.4e})"
-        first = first_edge(transistor_spikes(simulator, "ramp", source, RAMP_STOP), RAMP_DELAY,
-                           "spike on the transistor neuron's input ramp")
+        edges = transistor_spikes(simulator, untrimmed, "ramp", RAMP_START, ramp_current(RAMP_STOP), RAMP_DELAY,
+                                  RAMP_STOP - RAMP_DELAY, RAMP_STOP)
+        first = first_edge(edges, RAMP_DELAY, "spike on the transistor neuron's input ramp")
         print(f"rheobase_transistor_ua = {ramp_current(first) * 1e6:.4g}")
         first = first_edge(model.spikes(RAMP_STOP, current=RAMP_START, slope=RAMP_SLOPE, delay=RAMP_DELAY),
                            RAMP_DELAY, "spike on the model's input ramp")
         print(f"rheobase_model_ua = {ramp_current(first) * 1e6:.4g}")
+
+        # The code that the trim search picks at this corner, with the resistors' coefficient put back.
+        # Both the model and the transistors are then run without it, on the same netlist.
+        search_folder = folder / "trim"
+        search_folder.mkdir(exist_ok=True)
+        try:
+            _, _, code = trim.search(search_folder, header, vdd, temperature)
+        except (RuntimeError, ValueError) as error:
+            raise BenchError(f"trim search: {error}")
+        print(f"trim_code = {code}")
+
+        trimmed = Blocks(simulator, code, i_test, mirror_gain, v_trip, "_trimmed")
+        trimmed.write(folder / "model_parameters_trimmed.txt", corner)
+        print(f"gm_trimmed_us = {trimmed.gm * 1e6:.5g}")
+        for tau in trimmed.taus:
+            print(f"tau_trimmed_us = {tau:.5g}")
+        print(f"t_delay_trimmed_ns = {trimmed.t_delay * 1e9:.5g}")
+        print(f"t_refractory_trimmed_us = {trimmed.t_refractory * 1e6:.5g}")
+
+        model = Model(folder, "model_parameters_trimmed.txt")
+        for index, current_in in enumerate(RATE_INPUTS):
+            transistor, predicted = step_rate(simulator, model, code, current_in, f"rate_trimmed_{index}")
+            print(f"rate_transistor_trimmed_mhz_{rate_label(current_in)} = {transistor * 1e-6:.5g}")
+            print(f"rate_model_trimmed_mhz_{rate_label(current_in)} = {predicted * 1e-6:.5g}")
+            print(f"rate_error_trimmed_pct = {error_pct(predicted, transistor):.4g}")
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}")
         return 1
