@@ -30,6 +30,6 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 
 set num_threads=1
 save v(spike)
 run
-wrdata spikes.dat v(spike)
+wrdata model_rate.dat v(spike)
 .endc
 .end

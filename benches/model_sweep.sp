@@ -32,6 +32,6 @@ vmembrane xneuron.vmem 0 {e_leak_level}
 set num_threads=1
 run
 let into_vmem = i(vmembrane)
-wrdata sweep.dat into_vmem
+wrdata model_sweep.dat into_vmem
 .endc
 .end

@@ -13,6 +13,6 @@ cfire fire 0 2f
 .control
 set num_threads=1
 dc vmembrane 1.1 1.3 0.0005
-wrdata trip.dat v(fire)
+wrdata model_trip.dat v(fire)
 .endc
 .end

@@ -247,7 +247,7 @@ class Simulator:
 def leak_sweep(simulator, code, name="sweep"):
     """Current into vmem from every block against vmem - E_leak, no input."""
     settings = {"e_leak_level": E_LEAK, "sweep_low": SWEEP_LOW, "sweep_high": SWEEP_HIGH, "sweep_step": SWEEP_STEP}
-    rows = read_columns(simulator.run("model_sweep.sp", name, code, settings, data="sweep.dat"), 2)
+    rows = read_columns(simulator.run("model_sweep.sp", name, code, settings, data="model_sweep.dat"), 2)
     dv = [row[0] - E_LEAK for row in rows]
     current = [row[1] for row in rows]
     expected = round((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP) + 1
@@ -269,7 +269,7 @@ def test_source(simulator, code):
 
 def comparator_trip(simulator, code):
     """Comparator trip point against V_thr, from a DC sweep of its input."""
-    rows = read_columns(simulator.run("model_trip.sp", "trip", code, data="trip.dat"), 2)
+    rows = read_columns(simulator.run("model_trip.sp", "trip", code, data="model_trip.dat"), 2)
     return first_edge(rising_edges([row[0] for row in rows], [row[1] for row in rows], simulator.vdd / 2), 0.0,
                       "the comparator's output")
 
@@ -290,7 +290,7 @@ def transistor_spikes(simulator, code, name, start, level, delay, rise, stop):
     """Rising edges of spike for an input held at start until delay, then brought to level over rise."""
     settings = {"e_leak_level": E_LEAK, "input_start": start, "input_level": level, "input_delay": delay,
                 "input_rise": rise, "stop_time": stop}
-    rows = read_columns(simulator.run("model_rate.sp", name, code, settings, data="spikes.dat"), 2)
+    rows = read_columns(simulator.run("model_rate.sp", name, code, settings, data="model_rate.dat"), 2)
     return rising_edges([row[0] for row in rows], [row[1] for row in rows], simulator.vdd / 2)
 
 

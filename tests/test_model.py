@@ -373,6 +373,8 @@ def test_whole_bench_on_the_stand_ins(tmp_path, monkeypatch, capsys):
         assert abs(error) < 1.0
     assert "trim_code 22" in (tmp_path / "model_parameters.txt").read_text().splitlines()
     assert "trim_code 11" in (tmp_path / "model_parameters_trimmed.txt").read_text().splitlines()
+    for name in ("sweep", "sweep_trimmed", "trip", "rate_0", "rate_trimmed_0", "ramp"):
+        assert len(model_bench.read_columns(tmp_path / f"{name}.dat", 2)) > 10
 
 
 def test_bench_exits_nonzero_when_the_search_fails(tmp_path, monkeypatch, capsys):
