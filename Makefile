@@ -85,8 +85,9 @@ corners: all
 mc: all
 	signoff sim signoff/neuron.toml rest --corner tt --samples 300
 
-# Model parameters from the extracted core at typical, and the model against the transistors.
-# The parameters that the logic bench uses are copied from this run.
+# Model parameters from the extracted core at typical, and the model against the transistors
+# at the untrimmed code and at the code that the trim search picks.
+# The logic bench takes the untrimmed parameters from this run.
 model: all
 	signoff sim signoff/neuron.toml model --corner tt
 	cp build/signoff/neuron.sim.model/spec/model/tt/model_parameters.txt model/parameters_tt.txt

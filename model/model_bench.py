@@ -1,4 +1,4 @@
-"""Model bench: parameters from block benches, then the model against the transistor neuron."""
+"""Model bench: parameters from block benches, then the model against the transistor neuron, untrimmed and trimmed."""
 
 import math
 import os

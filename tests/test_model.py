@@ -162,6 +162,8 @@ def test_the_tile_in_the_netlist_is_simulated(tmp_path):
     assert simulator.tile
     dv, current = model_bench.leak_sweep(simulator, UNTRIMMED)
     assert -model_bench.slope_at_zero(dv, current, model_bench.GM_WINDOW) == pytest.approx(3e-6, rel=1e-3)
+    # ngspice keeps the first of two definitions with only a warning, so the deck itself is checked too
+    assert "lif_neuron.spice" not in (tmp_path / "sweep.sp").read_text()
 
 
 def test_leaves_alone_are_no_tile(simulator):
