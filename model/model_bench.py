@@ -332,7 +332,6 @@ class Blocks:
     """The model's parameters from the block benches at one trim code."""
 
     def __init__(self, simulator, code, i_test, mirror_gain, v_trip, suffix=""):
-        self.code = code
         self.dv, self.current = leak_sweep(simulator, code, f"sweep{suffix}")
         self.gm = -slope_at_zero(self.dv, self.current, GM_WINDOW)
         self.tail = tail_current(self.current)
