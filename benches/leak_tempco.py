@@ -86,10 +86,36 @@ def taus(log):
     return values
 
 
+def without_subcircuit(netlist, cell):
+    """The netlist with the named subcircuit taken out, and whether it was there."""
+    kept, inside, found = [], False, False
+    for line in join_continuations(netlist.splitlines()):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+            continue
+        if inside:
+            if keyword == ".ends":
+                inside = False
+            continue
+        kept.append(line)
+    if inside:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    return "\n".join(kept) + "\n", found
+
+
 def prepare_tempco(folder, temperature):
-    """The corner's netlist with the leak OTA's resistors scaled, and the run folder's ngspice settings."""
+    """The corner's netlist with the leak OTA's resistors scaled, and the run folder's ngspice settings.
+
+    The tile's flat extraction is taken out when the netlist holds it, because
+    ngspice keeps the first of two definitions and the tile's resistors carry
+    no mark of the block they came from. The deck's own lif_neuron.spice then
+    joins the scaled leaves.
+    """
     factor = resistance_factor(temperature)
-    netlist, count = scale_leak_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), factor)
+    netlist, _ = without_subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lif_neuron")
+    netlist, count = scale_leak_resistors(netlist, factor)
     (folder / "cells_tempco.spice").write_text(netlist)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     return factor, count

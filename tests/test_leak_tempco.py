@@ -71,3 +71,29 @@ def test_tau_lines_are_read_and_garble_fails():
     assert leak_tempco.taus("tau_us = \nTAU = 3\n") == []
     with pytest.raises(ValueError):
         leak_tempco.taus("tau_us = nonsense\n")
+
+
+TILE = """.subckt lif_neuron vdd vss iref
++ e_leak
+X0 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=29.23
+.ends
+"""
+
+
+def test_the_tile_is_taken_out_and_the_leaves_kept():
+    text, found = leak_tempco.without_subcircuit(TILE + NETLIST, "lif_neuron")
+    assert found
+    assert ".subckt lif_neuron" not in text
+    assert "l=29.23" not in text
+    assert lengths(text, "leak_ota") == [18.0, 18.0]
+
+
+def test_a_netlist_without_the_tile_is_kept_whole():
+    text, found = leak_tempco.without_subcircuit(NETLIST, "lif_neuron")
+    assert not found
+    assert lengths(text, "leak_ota") == [18.0, 18.0]
+
+
+def test_a_tile_without_ends_fails():
+    with pytest.raises(ValueError, match="no .ends"):
+        leak_tempco.without_subcircuit(".subckt lif_neuron a b\nX0 a b c\n", "lif_neuron")
