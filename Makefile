@@ -19,7 +19,7 @@ ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
 $(error no kit at PDK_ROOT/PDK ('$(PDK_ROOT)/$(PDK)'): set PDK_ROOT to the folder that holds $(PDK))
 endif
 
-.PHONY: all netlist layouts symbols rtl ekv neuron corners mc core model bist flow datasheet test check clean
+.PHONY: all netlist layouts symbols rtl ekv neuron corners mc trim core model bist flow datasheet test check clean
 
 all: netlist layouts rtl
 
@@ -84,6 +84,28 @@ corners: all
 
 mc: all
 	signoff sim signoff/neuron.toml rest --corner tt --samples 300
+
+# Trim search on 30 mismatch draws at tt, and the spread before and after in doc/trim_spread.txt.
+# signoff runs the draws side by side on as many cores as -j gives it (every core by default).
+# The spread script reads the runs even when signoff fails, so that it names every failed draw.
+# A failed draw writes no record, and a draw trimmed outside 0.95 to 1.05 us fails the target.
+TRIM_SAMPLES := 30
+TRIM_CORES ?= 2
+TRIM_SIM = signoff sim -j $(TRIM_CORES) signoff/neuron.toml trim --corner tt --samples $(TRIM_SAMPLES)
+
+trim: all
+	@mkdir -p build/trim
+	@{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  echo "changed $$(git status --porcelain --untracked-files=no | wc -l)"; \
+	  echo "command $(TRIM_SIM)"; \
+	  echo "started $$(date +%s)"; } > build/trim/run.txt
+	@echo "$(TRIM_SIM)"; \
+	$(TRIM_SIM) > build/trim/signoff_sim.log 2>&1; status=$$?; \
+	echo "finished $$(date +%s)" >> build/trim/run.txt; \
+	cat build/trim/signoff_sim.log; \
+	$(PYTHON) benches/trim_spread.py --samples $(TRIM_SAMPLES) --notes build/trim/run.txt \
+	  --runs build/signoff/neuron.sim.trim/spec/trim --out doc/trim_spread.txt || exit 1; \
+	exit $$status
 
 # Model parameters from the extracted core at typical, and the model against the transistors.
 # The parameters that the logic bench uses are copied from this run.
