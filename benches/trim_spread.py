@@ -10,7 +10,8 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-CODES = 32
+import trim
+
 WINDOW_US = (0.95, 1.05)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -47,7 +48,7 @@ def read_figures(text):
         try:
             value = float(match.group(2))
         except ValueError:
-            continue
+            value = math.nan
         figures.setdefault(match.group(1), []).append(value)
     return figures
 
@@ -73,8 +74,8 @@ def read_draw(sample, text):
     figures = read_figures(text)
     before = taus(figures, "tau_untrimmed_us")[0]
     code = figure_values(figures, "trim_code", 1)[0]
-    if code != int(code) or not 0 <= code < CODES:
-        raise ValueError(f"trim_code {code:g} is not a code from 0 to {CODES - 1}")
+    if code != int(code) or not 0 <= code < trim.CODES:
+        raise ValueError(f"trim_code {code:g} is not a code from 0 to {trim.CODES - 1}")
     rise, fall = taus(figures, "tau_us", 2)
     return Draw(sample, before, int(code), rise, fall)
 
@@ -179,15 +180,16 @@ def record_text(draws, header, corner, untrimmed):
 
 
 def read_record(text):
-    """The header and the draws of a record that record_text wrote."""
-    header, draws, in_table = {}, [], False
+    """The header and the draws of a record that record_text wrote, its summary checked against the draws."""
+    header, draws, summary_text = {}, [], []
+    part = "header"
     for line in text.splitlines():
-        if line.strip() == TABLE_HEADER:
-            in_table = True
-            continue
-        if in_table:
+        if part == "header" and line.strip() == TABLE_HEADER:
+            part = "table"
+        elif part == "table":
             if not line.strip():
-                break
+                part = "summary"
+                continue
             match = ROW.match(line)
             if not match:
                 raise ValueError(f"unreadable draw: {line!r}")
@@ -196,15 +198,22 @@ def read_record(text):
             if abs(draw.after - float(after)) > 1e-5:
                 raise ValueError(f"draw {sample}: after {after} is not the mean of {rise} and {fall}")
             draws.append(draw)
-            continue
-        for key in HEADER_KEYS:
-            if line.startswith(key + " ") and line[len(key):].strip():
-                header.setdefault(key, line[len(key):].strip())
-    if not in_table or not draws:
+        elif part == "summary":
+            if line.strip():
+                summary_text.append(line)
+        else:
+            for key in HEADER_KEYS:
+                if line.startswith(key + " ") and line[len(key):].strip():
+                    header.setdefault(key, line[len(key):].strip())
+    if not draws:
         raise ValueError("the record holds no table of draws")
     missing = [key for key in HEADER_KEYS if key not in header]
     if missing:
         raise ValueError(f"the record lacks {', '.join(missing)}")
+
+    untrimmed = re.match(r"before \(code (\d+)\)", summary_text[0]) if summary_text else None
+    if not untrimmed or summary_text != summary_lines(draws, int(untrimmed.group(1))):
+        raise ValueError("the record's summary does not follow from its draws")
     return header, draws
 
 
@@ -220,9 +229,6 @@ def run_header(notes):
 
 
 def main(argv=None):
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    import trim
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/neuron.sim.trim/spec/trim")
     parser.add_argument("--corner", default="tt")

@@ -169,3 +169,22 @@ def test_main_passes_when_every_draw_is_trimmed(tmp_path):
                                "--out", str(out)])
     assert status == 0
     assert "every trimmed draw inside" in out.read_text()
+
+
+def test_reads_the_committed_form_of_a_record():
+    header, draws = trim_spread.read_record(case("trim_spread_record.txt"))
+    assert header["commit"] == "0123abc"
+    assert [draw.code for draw in draws] == [22, 23, 15]
+    assert trim_spread.summary(draws)["outside"] == [3]
+
+
+def test_a_record_whose_summary_was_edited_is_refused():
+    text = case("trim_spread_record.txt").replace("draws outside: 3", "every trimmed draw inside")
+    with pytest.raises(ValueError, match="summary"):
+        trim_spread.read_record(text)
+
+
+def test_a_figure_that_is_no_number_is_refused():
+    text = case("trim_draw.log").replace("tau_us = 0.99333", "tau_us = none")
+    with pytest.raises(ValueError, match="not finite"):
+        trim_spread.read_draw(1, text)
