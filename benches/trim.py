@@ -153,12 +153,13 @@ def search(folder, header, vdd, temperature):
     return factor, trials, nearest_code(trials)
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def sweep(folder, header, vdd, temperature, codes=range(CODES)):
+    """Rising and falling tau at every given code at one corner, with the coefficient put back."""
+    factor, _ = leak_tempco.prepare_tempco(folder, temperature)
+    return factor, run_trials(folder, header, vdd, list(codes), "sweep")
 
+
+def print_search(folder, header, vdd, temperature):
     try:
         factor, trials, code = search(folder, header, vdd, temperature)
     except (RuntimeError, ValueError) as error:
@@ -173,6 +174,37 @@ def main():
     print(f"tau_us = {trials[code][0]:.5g}")
     print(f"tau_us = {trials[code][1]:.5g}")
     return 0
+
+
+def print_sweep(folder, header, vdd, temperature):
+    try:
+        factor, trials = sweep(folder, header, vdd, temperature)
+    except (RuntimeError, ValueError) as error:
+        print(f"trim sweep: {error}")
+        return 1
+
+    print(f"resistor_factor = {factor:.5f}")
+    for code in sorted(trials):
+        print(f"tau_code{code}_rise_us = {trials[code][0]:.5g}")
+        print(f"tau_code{code}_fall_us = {trials[code][1]:.5g}")
+    print(f"nearest_code = {nearest_code(trials)}")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["sweep"]):
+        print(f"trim: unknown arguments {argv}; give none for the search, or sweep for every code")
+        return 2
+
+    header = os.environ["SIGNOFF_HEADER"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    if argv == ["sweep"]:
+        return print_sweep(folder, header, vdd, temperature)
+    return print_search(folder, header, vdd, temperature)
 
 
 if __name__ == "__main__":

@@ -89,3 +89,8 @@ def test_untrimmed_code_is_read_from_the_references():
 def test_untrimmed_code_refuses_none_two_or_out_of_range(text):
     with pytest.raises(ValueError):
         trim.untrimmed_code(text)
+
+
+def test_main_refuses_unknown_arguments(capsys):
+    assert trim.main(["sweeps"]) == 2
+    assert "unknown arguments" in capsys.readouterr().out
