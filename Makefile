@@ -125,8 +125,9 @@ flow:
 
 # Datasheet from whole sign-off runs and the model bench at every corner.
 # The commit is noted before the runs, since the datasheet names it.
-# signoff sim empties its run folder, so each corner's model run is kept
-# in build/datasheet before the next starts.
+# signoff sim empties its run folder, so each corner's model run and trim
+# sweep is kept in build/datasheet before the next starts. The trim's spread
+# over mismatch is read from doc/trim_spread.txt, which make trim writes.
 datasheet: all
 	@mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; } > build/datasheet_commit.txt
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
@@ -136,6 +137,10 @@ datasheet: all
 	  mkdir -p build/datasheet/model_$$corner; \
 	  cp build/signoff/neuron.sim.model/spec/model/$$corner/command.log build/datasheet/model_$$corner.log || exit 1; \
 	  cp build/signoff/neuron.sim.model/spec/model/$$corner/model_parameters.txt build/datasheet/model_$$corner/ || exit 1; \
+	done
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/design/trim_sweep.toml sweep --corner $$corner || exit 1; \
+	  cp build/signoff/trim_sweep.sim.sweep/spec/sweep/$$corner/command.log build/datasheet/trim_sweep_$$corner.log || exit 1; \
 	done
 	$(PYTHON) doc/datasheet.py
 

@@ -15,13 +15,18 @@ import matplotlib.pyplot as plot  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
+import trim  # noqa: E402
+import trim_spread  # noqa: E402
 
 BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BLOCKS = ("leak_ota", "threshold_comparator", "refractory_oneshot")
 MODEL_SWEEP = [0.5e-6 + step * 0.25e-6 for step in range(19)]
+SWEEP_FIGURE = re.compile(r"^\s*tau_code(\d+)_(rise|fall)_us\s*=\s*(\S+)\s*$")
+TRIM_PLOT = "trim_tau_code.png"
 
 
 class DatasheetError(Exception):
@@ -113,6 +118,114 @@ def model_curve(corner):
     return curve
 
 
+def trim_sweep(path):
+    """Rising and falling tau at every code, from one corner's log of the trim sweep."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"no {path}: make datasheet runs the trim sweep at each corner")
+    edges = {}
+    for line in path.read_text().splitlines():
+        match = SWEEP_FIGURE.match(line)
+        if not match:
+            continue
+        code, edge, value = int(match.group(1)), match.group(2), float(match.group(3))
+        if edge in edges.setdefault(code, {}):
+            raise DatasheetError(f"{path}: code {code} {edge} printed twice")
+        if not (math.isfinite(value) and value > 0):
+            raise DatasheetError(f"{path}: code {code} {edge} has no usable tau ({value})")
+        edges[code][edge] = value
+    missing = [code for code in range(trim.CODES) if len(edges.get(code, {})) != 2]
+    if missing or len(edges) != trim.CODES:
+        raise DatasheetError(f"{path}: the sweep lacks codes {missing or sorted(set(edges) - set(range(trim.CODES)))}")
+    return {code: (edges[code]["rise"], edges[code]["fall"]) for code in range(trim.CODES)}
+
+
+def trim_record(path):
+    """The header and the spread of make trim's record."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"no {path}: run make trim, which writes the spread over mismatch")
+    try:
+        return trim_spread.read_record(path.read_text())
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+RST_HEADING = re.compile(r"^([=\-~^\"'`#*+])\1{2,}\s*$")
+RST_BORDER = re.compile(r"^=+( +=+)+\s*$")
+
+
+def rst_sections(text):
+    """(title, lines) for each section of a reStructuredText note, the title being its first heading."""
+    lines = text.splitlines()
+    sections, title, body = [], None, []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if line.strip() and not RST_BORDER.match(line) and RST_HEADING.match(following) \
+                and len(following.strip()) >= len(line.strip()):
+            if title is not None:
+                sections.append((title, body))
+            title, body = line.strip(), []
+            index += 2
+            continue
+        body.append(line)
+        index += 1
+    if title is not None:
+        sections.append((title, body))
+    return sections
+
+
+def rst_table(lines):
+    """A simple reStructuredText table as Markdown rows; columns are cut at the border's gaps."""
+    starts = [match.start() for match in re.finditer(r"=+", lines[0])]
+    rows = []
+    for line in lines:
+        if RST_BORDER.match(line) or not line.strip():
+            continue
+        rows.append([line[start:end].strip() for start, end in zip(starts, starts[1:] + [None])])
+    if not rows:
+        return []
+    header, *rest = rows
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + ["| " + " | ".join(row) + " |" for row in rest]
+
+
+def rst_to_markdown(lines):
+    """Paragraphs and simple tables of a note's section, with its literals as Markdown code."""
+    out, index = [], 0
+    while index < len(lines):
+        if RST_BORDER.match(lines[index]):
+            end = index + 1
+            borders = 1
+            while end < len(lines) and borders < 3:
+                borders += bool(RST_BORDER.match(lines[end]))
+                end += 1
+            out += rst_table(lines[index:end])
+            index = end
+            continue
+        out.append(lines[index])
+        index += 1
+    text = "\n".join(out).strip()
+    return re.sub(r"``([^`]+)``", r"`\1`", text)
+
+
+def register_timing(path):
+    """The trim register's write timing from its note, or a plain sentence that the note is not written."""
+    path = Path(path)
+    if not path.exists():
+        return ("The write timing of the trim register is not given yet, because the register's own note "
+                "has not been written.")
+    sections = rst_sections(path.read_text())
+    if not sections:
+        raise DatasheetError(f"{path} has no title")
+    title = sections[0][0]
+    timing = [body for heading, body in sections[1:] if "timing" in heading.lower()]
+    if not timing:
+        return f"The write timing of the trim register is given in the note {title}."
+    return f"From the note {title}:\n\n" + rst_to_markdown(timing[0])
+
+
 def ripple_frequencies():
     text = (ROOT / "benches" / "ripple.sp").read_text()
     match = re.search(r"set frequencies = \(([^)]*)\)", text)
@@ -172,6 +285,25 @@ def plot_step(path, step_file):
     plot.close(figure)
 
 
+def plot_trim(path, sweeps):
+    figure, axes = plot.subplots(figsize=(5.5, 3.4), dpi=100)
+    axes.axhspan(0.95, 1.05, color="grey", alpha=0.15, label="0.95 to 1.05 us")
+    axes.axvline(trim.untrimmed_code(), color="black", linestyle=":", linewidth=1, label="untrimmed code")
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        codes = sorted(sweeps[corner])
+        axes.plot(codes, [trim.mean_tau(sweeps[corner][code]) for code in codes], "o-", markersize=3,
+                  color=colour, label=corner)
+    axes.set_xlabel("leak_trim code")
+    axes.set_ylabel("leak tau (us)")
+    axes.set_xlim(-0.5, trim.CODES - 0.5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": "Written by doc/datasheet.py from the trim sweep "
+                                                  "(signoff/design/trim_sweep.toml) at tt, ss_cold and ff_hot"})
+    plot.close(figure)
+
+
 # Tables
 
 def fmt(value):
@@ -227,6 +359,75 @@ def electrical_rows(config, folder, run_name):
     return lines
 
 
+def prediction_example(sweep):
+    low, high = 0, trim.CODES - 1
+    tau_low, tau_high = trim.mean_tau(sweep[low]), trim.mean_tau(sweep[high])
+    exact = low + (tau_low - trim.TARGET_US) * (high - low) / (tau_low - tau_high)
+    predicted = trim.predicted_code({low: sweep[low], high: sweep[high]})
+    return (f"At tt, for example, the sweep gives {tau_low:.3f} us at code {low} and {tau_high:.3f} us at code {high}, "
+            f"so the line meets {trim.TARGET_US:.1f} us at code {exact:.1f} and the search measures codes "
+            f"{', '.join(str(code) for code in (predicted - 1, predicted, predicted + 1) if 0 <= code < trim.CODES)}.")
+
+
+def trim_section(sweeps, record, register):
+    """The datasheet's Leak trim section: the sweep, the search, the spread over mismatch and the register."""
+    header, draws = record
+    untrimmed = trim.untrimmed_code()
+    top = trim.CODES - 1
+    spans = ["| Corner | Code 0 (us) | Code {0} (us) | Code {1} (us) | Code nearest {2:.1f} us | Its tau, rising and falling (us) |"
+             .format(untrimmed, top, trim.TARGET_US), "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        sweep = sweeps[corner]
+        nearest = trim.nearest_code(sweep)
+        spans.append(f"| {corner} | {trim.mean_tau(sweep[0]):.3f} | {trim.mean_tau(sweep[untrimmed]):.3f} | "
+                     f"{trim.mean_tau(sweep[top]):.3f} | {nearest} | {sweep[nearest][0]:.3f}, {sweep[nearest][1]:.3f} |")
+
+    result = trim_spread.summary(draws)
+    low, high = trim_spread.WINDOW_US
+    spread = ["| tau | Mean (us) | 3 sigma (us) | Mean minus and plus 3 sigma (us) |", "|---|---|---|---|"]
+    for label, (mean, three_sigma) in ((f"untrimmed, code {untrimmed}", result["before"]), ("trimmed", result["after"])):
+        spread.append(f"| {label} | {mean:.4f} | {three_sigma:.4f} | {mean - three_sigma:.4f} to {mean + three_sigma:.4f} |")
+    codes = ", ".join(f"{code} on {count} draw{'s' * (count != 1)}" for code, count in result["codes"])
+    if result["outside"]:
+        outside = result["outside"]
+        names = ("Draw {} lies" if len(outside) == 1 else "Draws {} lie").format(", ".join(map(str, outside)))
+        verdict = f"{names} outside {low:g} to {high:g} us after the trim, rising or falling."
+    else:
+        verdict = f"Every trimmed draw lies within {low:g} to {high:g} us, rising and falling."
+
+    return f"""## Leak trim
+
+leak_trim[4:0] sets the degeneration of the leak OTA, and with it tau, for each neuron. A higher code takes resistance out and gives a shorter tau. Code {untrimmed} gives the untrimmed resistance, and every other figure of this datasheet is taken at that code. The sweep below runs the leak step of the `leak` bench at every code, with the temperature coefficient of the res_xhigh_po resistors put back at the corner's temperature, because the kit's ngspice model drops it (run "trim sweep", `signoff sim signoff/design/trim_sweep.toml sweep --corner CORNER`). Where one tau is given, it is the mean of the rising and falling settling.
+
+{chr(10).join(spans)}
+
+![trim](trim_tau_code.png)
+
+### Finding the code
+
+The code is found for each neuron with the search that the `trim` bench of the neuron runs. tau is read from the membrane's settling after E_leak steps by 50 mV, from 0.875 to 0.925 V and back, each level held 20 us. The time from 20% to 80% of the settling, divided by ln 4, is tau, and the search uses the mean of the rising and falling tau.
+
+1. Measure tau at code 0, at code {top} and at the untrimmed code {untrimmed}.
+2. Draw a straight line through the taus at codes 0 and {top}, and take the code where it meets {trim.TARGET_US:.1f} us, rounded to the nearest code and kept within 0 to {top}.
+3. Measure tau at that code and at the codes on either side of it.
+4. Of all the codes measured, choose the one whose tau lies nearest {trim.TARGET_US:.1f} us. On a tie the lower code is chosen.
+
+{prediction_example(sweeps["tt"])} The line serves because each step takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code. Note that vmem is not a pin of the neuron, and the benches read it inside the circuit, so a tester needs its own way to observe the settling.
+
+### Spread over mismatch
+
+`make trim` ran the search on {len(draws)} mismatch draws at tt (`{header['command']}`, commit {header['commit']}, {header['date']}, {header['run time']}). Before is tau at the untrimmed code and after is tau at the chosen code.
+
+{chr(10).join(spread)}
+
+The search chose code {codes}. {verdict}
+
+### Writing the code
+
+{register}
+"""
+
+
 def main():
     neuron = run_folder("neuron")
     blocks = {cell: run_folder(cell) for cell in BLOCKS}
@@ -243,6 +444,10 @@ def main():
         raise DatasheetError("the input pin or test-mode count is missing at a corner")
     rheobases = {corner: rates_vs_input(corner)[1:3] for corner in CORNERS}
 
+    sweeps = {corner: trim_sweep(BUILD / "datasheet" / f"trim_sweep_{corner}.log") for corner in CORNERS}
+    plot_trim(DOC / TRIM_PLOT, sweeps)
+    leak_trim = trim_section(sweeps, trim_record(DOC / "trim_spread.txt"), register_timing(DOC / "trim_register.rst"))
+
     electrical = ["| Parameter | Limit | Min | Typ | Max | Unit | From | Run | Status |",
                   "|---|---|---|---|---|---|---|---|---|"]
     electrical += electrical_rows("signoff/neuron.toml", neuron, "neuron")
@@ -253,7 +458,7 @@ def main():
 
 allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
 
-This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"), and the trim sweep at each corner (run "trim sweep"). The spread of the trim over mismatch comes from the record of `make trim`, which names its own run. The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
 
 ## Pins
 
@@ -295,6 +500,7 @@ iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about 
 
 The counts on the transistors with the sequencer in ngspice were {counts['tt']:.0f} at tt, {counts['ss_cold']:.0f} at ss_cold and {counts['ff_hot']:.0f} at ff_hot (run "neuron", bench `testmode`). `make bist` runs the same test at the three corners and prints each count with its verdict.
 
+{leak_trim}
 ## Plots
 
 Firing rate against input current. The dots are the transistor neuron with the core extracted, the lines the model on the parameters that its bench took from block benches at the same corner (run "model").
