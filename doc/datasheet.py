@@ -23,7 +23,7 @@ import trim_spread  # noqa: E402
 BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BLOCKS = ("leak_ota", "threshold_comparator", "refractory_oneshot")
+BLOCKS = ("bias_mirror", "leak_ota", "membrane", "threshold_comparator", "refractory_oneshot")
 MODEL_SWEEP = [0.5e-6 + step * 0.25e-6 for step in range(19)]
 SWEEP_FIGURE = re.compile(r"^\s*tau_code(\d+)_(rise|fall)_us\s*=\s*(\S+)\s*$")
 TRIM_PLOT = "trim_tau_code.png"
@@ -329,9 +329,9 @@ def source(name, netlist):
         return "routed netlist"
     if name.startswith("logic"):
         return "RTL"
-    if netlist == "layout":
+    if netlist in ("layout", "configured"):
         return "extracted layout"
-    return "extracted core, schematic bias and membrane"
+    return "schematic"
 
 
 def electrical_rows(config, folder, run_name):
@@ -458,7 +458,7 @@ def main():
 
 allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
 
-This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"), and the trim sweep at each corner (run "trim sweep"). The spread of the trim over mismatch comes from the record of `make trim`, which names its own run. The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the five drawn blocks (runs named after the block), the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"), and the trim sweep at each corner (run "trim sweep"). The spread of the trim over mismatch comes from the record of `make trim`, which names its own run. Every block is simulated from its extracted layout, and the neuron joins the blocks with ideal nets until the tile that places them is drawn.
 
 ## Pins
 
@@ -483,7 +483,7 @@ This file is written by `make datasheet` (`doc/datasheet.py`). Every figure come
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners. Typ is the tt value, or the values at tt where a bench prints more than one. For a row judged on mismatch samples, min and max are the mean minus and plus 3 sigma at tt. The status is the one that the run printed. signoff calls the neuron's figures "on the schematic" because the bias mirror and the membrane are schematics.
+Min and max are taken over the three corners. Typ is the tt value, or the values at tt where a bench prints more than one. For a row judged on mismatch samples, min and max are the mean minus and plus 3 sigma at tt. The status is the one that the run printed.
 
 {chr(10).join(electrical)}
 
@@ -517,7 +517,9 @@ Step response of the membrane at tt, E_leak stepped from 0.875 to 0.925 V (run "
 
 Layouts of the drawn core (written by `make core`).
 
+![bias_mirror](layout_bias_mirror.png)
 ![leak_ota](layout_leak_ota.png)
+![membrane](layout_membrane.png)
 ![threshold_comparator](layout_threshold_comparator.png)
 ![refractory_oneshot](layout_refractory_oneshot.png)
 """
