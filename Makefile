@@ -21,7 +21,7 @@ ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
 $(error no kit at PDK_ROOT/PDK ('$(PDK_ROOT)/$(PDK)'): set PDK_ROOT to the folder that holds $(PDK))
 endif
 
-.PHONY: all netlist layouts symbols rtl ekv neuron corners mc core model bist flow datasheet test check clean
+.PHONY: all netlist layouts symbols rtl ekv neuron corners mc trim core model bist flow datasheet test check clean
 
 all: netlist layouts rtl
 
@@ -94,6 +94,28 @@ corners: all
 mc: all
 	signoff sim signoff/neuron.toml rest --corner tt --samples 300
 
+# Trim search on 30 mismatch draws at tt, and the spread before and after in doc/trim_spread.txt.
+# signoff runs the draws side by side on as many cores as -j gives it (every core by default).
+# The spread script reads the runs even when signoff fails, so that it names every failed draw.
+# A failed draw writes no record, and a draw trimmed outside 0.95 to 1.05 us fails the target.
+TRIM_SAMPLES := 30
+TRIM_CORES ?= 2
+TRIM_SIM = signoff sim -j $(TRIM_CORES) signoff/neuron.toml trim --corner tt --samples $(TRIM_SAMPLES)
+
+trim: all
+	@mkdir -p build/trim
+	@{ echo "commit $$(git rev-parse --short HEAD)"; \
+	  echo "changed $$(git status --porcelain --untracked-files=no | wc -l)"; \
+	  echo "command $(TRIM_SIM)"; \
+	  echo "started $$(date +%s)"; } > build/trim/run.txt
+	@echo "$(TRIM_SIM)"; \
+	$(TRIM_SIM) > build/trim/signoff_sim.log 2>&1; status=$$?; \
+	echo "finished $$(date +%s)" >> build/trim/run.txt; \
+	cat build/trim/signoff_sim.log; \
+	$(PYTHON) benches/trim_spread.py --samples $(TRIM_SAMPLES) --notes build/trim/run.txt \
+	  --runs build/signoff/neuron.sim.trim/spec/trim --out doc/trim_spread.txt || exit 1; \
+	exit $$status
+
 # Model parameters from the extracted core at typical, and the model against the transistors
 # at the untrimmed code and at the code that the trim search picks.
 # The logic bench takes the untrimmed parameters from this run.
@@ -113,8 +135,9 @@ flow:
 
 # Datasheet from whole sign-off runs and the model bench at every corner.
 # The commit is noted before the runs, since the datasheet names it.
-# signoff sim empties its run folder, so each corner's model run is kept
-# in build/datasheet before the next starts.
+# signoff sim empties its run folder, so each corner's model run and trim
+# sweep is kept in build/datasheet before the next starts. The trim's spread
+# over mismatch is read from doc/trim_spread.txt, which make trim writes.
 datasheet: all
 	@mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; } > build/datasheet_commit.txt
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
@@ -124,6 +147,10 @@ datasheet: all
 	  mkdir -p build/datasheet/model_$$corner; \
 	  cp build/signoff/neuron.sim.model/spec/model/$$corner/command.log build/datasheet/model_$$corner.log || exit 1; \
 	  cp build/signoff/neuron.sim.model/spec/model/$$corner/model_parameters.txt build/datasheet/model_$$corner/ || exit 1; \
+	done
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/design/trim_sweep.toml sweep --corner $$corner || exit 1; \
+	  cp build/signoff/trim_sweep.sim.sweep/spec/sweep/$$corner/command.log build/datasheet/trim_sweep_$$corner.log || exit 1; \
 	done
 	$(PYTHON) doc/datasheet.py
 
