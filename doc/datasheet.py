@@ -1,6 +1,7 @@
 """Writes doc/datasheet.md and its plots from sign-off runs of the neuron and the drawn blocks."""
 
 import csv
+import json
 import math
 import re
 import subprocess
@@ -24,6 +25,11 @@ BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BLOCKS = ("bias_mirror", "leak_ota", "membrane", "threshold_comparator", "refractory_oneshot")
+TILE = "lif_neuron"
+LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
+LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)\s*$")
+LEF_LAYER = re.compile(r"^\s*LAYER\s+(\S+)\s*;")
+LEF_RECT = re.compile(r"^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;")
 MODEL_SWEEP = [0.5e-6 + step * 0.25e-6 for step in range(19)]
 SWEEP_FIGURE = re.compile(r"^\s*tau_code(\d+)_(rise|fall)_us\s*=\s*(\S+)\s*$")
 TRIM_PLOT = "trim_tau_code.png"
@@ -78,6 +84,37 @@ def commit():
     if len(lines) != 2 or not lines[1].isdigit():
         raise DatasheetError(f"{path} is not a commit and a count of changed files")
     return lines[0] + (" with uncommitted changes" if int(lines[1]) else "")
+
+
+def tile_pins(path):
+    """The tile's size and, for each LEF pin, its layer, the edges it reaches and its span along them."""
+    if not Path(path).exists():
+        raise DatasheetError(f"no {path}: make layouts writes the tile's LEF")
+    size, pins, name, layer = None, {}, None, None
+    for line in Path(path).read_text().splitlines():
+        if match := LEF_SIZE.match(line):
+            size = (float(match.group(1)), float(match.group(2)))
+        elif match := LEF_PIN.match(line):
+            name, layer = match.group(1), None
+        elif line.strip() == f"END {name}":
+            name = None
+        elif name and (match := LEF_LAYER.match(line)):
+            layer = match.group(1)
+        elif name and layer and (match := LEF_RECT.match(line)):
+            pins.setdefault(name, []).append((layer, *map(float, match.groups())))
+    if size is None or not pins:
+        raise DatasheetError(f"{path}: no SIZE or no PIN")
+    width, height = size
+    rows = []
+    for pin, rects in pins.items():
+        for layer, x0, y0, x1, y1 in rects:
+            edges = [edge for edge, touches in (("bottom", y0 <= 0.0), ("top", y1 >= height),
+                                                 ("left", x0 <= 0.0), ("right", x1 >= width)) if touches]
+            if not edges:
+                raise DatasheetError(f"{path}: pin {pin} does not reach the tile's edge")
+            along = (x0, x1) if edges[0] in ("bottom", "top") else (y0, y1)
+            rows.append((pin, layer, edges, along))
+    return size, rows
 
 
 # Figures
@@ -428,8 +465,29 @@ The search chose code {codes}. {verdict}
 """
 
 
+def tile_section(size, pins, figures):
+    width, height = size
+    area = figures[f"{TILE}.area_um2"]
+    blocks = figures["blocks_area_um2"]
+    lines = ["| Pin | Edge | Layer | From x (um) | To x (um) |", "|---|---|---|---|---|"]
+    for pin, layer, edges, (low, high) in pins:
+        edge = edges[0] + (", whole width" if {"left", "right"} <= set(edges) else "")
+        lines.append(f"| {pin} | {edge} | {layer} | {low:.3f} | {high:.3f} |")
+    return f"""## Tile
+
+The neuron is drawn as one tile, `lif_neuron`, of {width:.2f} x {height:.2f} um ({area:.0f} um2, against {blocks:.0f} um2 for the five blocks' own boxes; run "lif_neuron"). The vdd rail runs along the top edge and the vss rail along the bottom edge, each over the whole width on metal1, so tiles abut in a row at a pitch of {width:.2f} um and share their rails. Every signal pin lies on the top or bottom edge, so an abutting tile touches rails only. The LEF (`build/layout/{TILE}.lef`, written by Magic) is CLASS BLOCK with everything that is not a pin under OBS. Positions are from the tile's lower left corner.
+
+{chr(10).join(lines)}
+
+![lif_neuron](layout_{TILE}.png)
+"""
+
+
 def main():
     neuron = run_folder("neuron")
+    tile = run_folder(TILE)
+    tile_figures = json.loads((tile / "report.json").read_text())["figures"]
+    tile_text = tile_section(*tile_pins(BUILD / "layout" / f"{TILE}.lef"), tile_figures)
     blocks = {cell: run_folder(cell) for cell in BLOCKS}
     values = read_values(neuron / "spec" / "values.csv")
     revision = commit()
@@ -451,6 +509,7 @@ def main():
     electrical = ["| Parameter | Limit | Min | Typ | Max | Unit | From | Run | Status |",
                   "|---|---|---|---|---|---|---|---|---|"]
     electrical += electrical_rows("signoff/neuron.toml", neuron, "neuron")
+    electrical += electrical_rows(f"signoff/{TILE}.toml", tile, TILE)
     for cell, folder in blocks.items():
         electrical += electrical_rows(f"signoff/{cell}.toml", folder, cell)
 
@@ -458,7 +517,7 @@ def main():
 
 allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
 
-This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the five drawn blocks (runs named after the block), the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"), and the trim sweep at each corner (run "trim sweep"). The spread of the trim over mismatch comes from the record of `make trim`, which names its own run. Every block is simulated from its extracted layout, and the neuron joins the blocks with ideal nets until the tile that places them is drawn.
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit {revision}: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/lif_neuron.toml` for the drawn tile (run "lif_neuron"), `signoff run signoff/CELL.toml` for the five drawn blocks (runs named after the block), the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"), and the trim sweep at each corner (run "trim sweep"). The spread of the trim over mismatch comes from the record of `make trim`, which names its own run. Every bench that places the whole neuron simulates the extracted tile, with the wiring between its blocks, and the block benches simulate each block's own extraction.
 
 ## Pins
 
@@ -472,6 +531,7 @@ This file is written by `make datasheet` (`doc/datasheet.py`). Every figure come
 | v_reset | input voltage | 0.8 V | reset level, ground-referenced |
 | test_en | input, logic | 0 or vdd | high switches on the internal 2 uA test current |
 | spike | output, logic | 0 or vdd | high for the refractory period after each firing, 0.3 us or more |
+| leak_trim[4:0] | input, logic | 0 or vdd | leak trim code from the trim register, 22 untrimmed (see Leak trim) |
 
 ## Operating conditions
 
@@ -501,6 +561,7 @@ iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about 
 The counts on the transistors with the sequencer in ngspice were {counts['tt']:.0f} at tt, {counts['ss_cold']:.0f} at ss_cold and {counts['ff_hot']:.0f} at ff_hot (run "neuron", bench `testmode`). `make bist` runs the same test at the three corners and prints each count with its verdict.
 
 {leak_trim}
+{tile_text}
 ## Plots
 
 Firing rate against input current. The dots are the transistor neuron with the core extracted, the lines the model on the parameters that its bench took from block benches at the same corner (run "model").
@@ -515,7 +576,7 @@ Step response of the membrane at tt, E_leak stepped from 0.875 to 0.925 V (run "
 
 ![step](datasheet_step.png)
 
-Layouts of the drawn core (written by `make core`).
+Layouts of the five drawn blocks (written by `make core`).
 
 ![bias_mirror](layout_bias_mirror.png)
 ![leak_ota](layout_leak_ota.png)

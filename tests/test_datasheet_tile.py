@@ -1,0 +1,39 @@
+"""Tests of the datasheet's reading of the tile's LEF."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES = REPOSITORY / "tests" / "cases"
+sys.path.insert(0, str(REPOSITORY / "doc"))
+
+import datasheet  # noqa: E402
+
+
+def test_rails_and_edge_pins_are_read_with_their_edges():
+    size, pins = datasheet.tile_pins(CASES / "tile_pins.lef")
+    assert size == (10.0, 8.0)
+    assert pins == [("vss", "met1", ["bottom", "left", "right"], (0.0, 10.0)),
+                    ("spike", "met3", ["top"], (4.0, 4.5))]
+
+
+def test_a_pin_inside_the_tile_fails(tmp_path):
+    lef = tmp_path / "inner.lef"
+    lef.write_text((CASES / "tile_pins.lef").read_text().replace("RECT 4.000 6.000 4.500 8.000", "RECT 4.000 6.000 4.500 7.000"))
+    with pytest.raises(datasheet.DatasheetError, match="does not reach"):
+        datasheet.tile_pins(lef)
+
+
+def test_a_missing_lef_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no "):
+        datasheet.tile_pins(tmp_path / "none.lef")
+
+
+def test_the_table_names_a_rail_by_its_edge_and_width():
+    size, pins = datasheet.tile_pins(CASES / "tile_pins.lef")
+    text = datasheet.tile_section(size, pins, {"lif_neuron.area_um2": 80.0, "blocks_area_um2": 50.0})
+    assert "| vss | bottom, whole width | met1 |" in text
+    assert "| spike | top | met3 | 4.000 | 4.500 |" in text
+    assert "80 um2, against 50 um2" in text
