@@ -67,17 +67,19 @@ Each side of the leak OTA's degeneration is a fixed part in series with five bin
 | 22 | x 1.00 | untrimmed, every row judged here |
 | 31 | x 0.69 | shortest tau, highest Gm |
 
-The trim bits must come from a register or tie cell on the neuron's own rail, since each on switch puts 0.75 fF of gate on the degeneration. Every bench drives them through kit buffers on the rail, so that ripple reaches the switches' gates as on a chip. The `trim` bench searches the codes at the corner it is given and prints the code nearest 1.0 us (note Leak trim). `make ekv` prints the factor on R that each corner needs against the drawn span.
+The code is held by `rtl/trim_register.sv`, five flip-flops that load trim_data on a clock edge with trim_write high and reset asynchronously to code 22. It sits beside the test sequencer in `rtl/neuron_logic.sv`, which is the block that goes through the stock flow. Its ports, write procedure and write timing at the flow's slow and fast corners are in the note Leak trim register. Each on switch puts 0.75 fF of gate on the degeneration, so every bench drives the five bits through kit buffers on the neuron's own rail, and ripple reaches the switches' gates as it will from the register.
+
+The `trim` bench searches the codes at the corner it is given, with the resistors' temperature coefficient put back as silicon has it: codes 0, 22 and 31, then the code where a straight line through codes 0 and 31 meets 1.0 us and its two neighbours, and it keeps the code nearest 1.0 us. `make trim` runs that search on 30 mismatch draws at tt and writes the spread of tau before and after into `doc/trim_spread.txt`, which names its run. `signoff/design/trim_sweep.toml` sweeps all 32 codes at a corner for the datasheet's curve, and `make ekv` prints the factor on R that each corner needs against the drawn span (note Leak trim).
 
 ## Model and logic
 
 The model (`model/lif_model.sv`) is real-number SystemVerilog. The membrane integrates C dV/dt = I_in + I_test + I_leak(V - E_leak) in steps of 0.25 ns, where I_leak is the current into vmem from every block, read from a DC sweep of the whole vmem node with the core extracted. Because the sweep is the drawn OTA's own transfer, the degenerated pair's nearly piecewise-linear saturation is carried as it is, and the model does not fire below the transistors' rheobase, as a tanh with the small-signal Gm would. C is the whole node, Gm times the neuron's own leak tau. Once V has stayed at or above the comparator's trip point for its delay, taken with vmem ramped at the neuron's own slope at 1 uA, spike rises and V is held at the one-shot's reset level for the refractory period.
 
-The model bench (`model/model_bench.py`, the `model` bench of `signoff/neuron.toml`) runs those block benches at the untrimmed code and at the corner it is given through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the model's parameters, then runs the model and the transistor neuron at 1, 2 and 4 uA and at 0.6 uA, and both on a slow input ramp for their rheobases. It prints rate_error_pct three times, the error at 0.6 uA and both rheobases.
+The model bench (`model/model_bench.py`, the `model` bench of `signoff/neuron.toml`) runs those block benches at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes the model's parameters with the code they were taken at, then runs the model and the transistor neuron at 1, 2 and 4 uA and at 0.6 uA, and both on a slow input ramp for their rheobases. It prints rate_error_pct three times, the error at 0.6 uA and both rheobases, all at the untrimmed code 22. It then runs the trim search at the same corner, takes the leak sweep, tau, delay and refractory period again at the chosen code, writes the trimmed model's parameters and compares the model and the transistors once more at 1, 2 and 4 uA (rate_error_trimmed_pct, under the project's row model_agreement_trimmed). Its decks are plain files beside the other benches (`benches/model_*.sp`, and `benches/leak.sp` for tau), filled in with the corner's header and netlist. The sweep, delay and rate decks place lif_neuron and so simulate the extracted tile, while the test source, trip and refractory decks place the leaves they need.
 
 The model runs in Icarus Verilog 13 (`iverilog -g2012`), which carries `real` through module ports and reads the parameter file with `$fgets` and `$sscanf`. Verilator was not used for the model because it needs a C++ build for each run and gives nothing here that Icarus does not. Icarus 13 cannot pass a parameter into a child's `parameter string`, so the file name is an untyped parameter.
 
-The logic bench (`tb/logic_bench.sv`) drives the model's spike into test_sequencer and checks every count against a cycle-accurate reference that samples the spike on the same clock edges and counts sampled rising edges over the sequencer's own window, with no tolerance. The reset test (`tb/reset_bench.sv`) starts the sequencer from unknown state and counts unknown output bits after reset. `flow/flow.py` runs the kit's stock OpenROAD flow on sky130hd at 10 MHz with its slow and fast corners, then times the routed block one corner at a time with a 5% derate in OpenROAD.
+The logic bench (`tb/logic_bench.sv`) drives the model's spike into `neuron_logic` and checks every count of the test sequencer against a cycle-accurate reference that samples the spike on the same clock edges and counts sampled rising edges over the sequencer's own window, with no tolerance. It checks leak_trim against a reference every cycle too: writes that set and clear every bit, back-to-back writes, hold while trim_data steps through all 32 codes, reset with the strobe high and a write on the first edge after reset. The reset test (`tb/reset_bench.sv`) starts `neuron_logic` from unknown state, counts unknown output bits after reset and stops without its figure if leak_trim is not 22. `flow/flow.py` runs the kit's stock OpenROAD flow on sky130hd for `neuron_logic` at 10 MHz with its slow and fast corners, then times the routed block one corner at a time with a 5% derate in OpenROAD.
 
 ## Sign-off
 
@@ -89,15 +91,16 @@ The test command is `make check`. It runs the Python tests, netlists the leaf ce
 
 | Target | What it does |
 |---|---|
-| `make` | netlists `cells/*.sch` into `build/netlist/`, draws the core into `build/layout/` and builds `build/cosim/test_sequencer_cosim.so` |
+| `make` | netlists `cells/*.sch` into `build/netlist/`, draws the five blocks and the tile with its LEF into `build/layout/` and builds `build/cosim/test_sequencer_cosim.so` |
 | `make ekv CORNER=tt\|ss\|ff` | extracts n, mu*Cox and VT0 of nfet_01v8_lvt and pfet_01v8 at the drawn lengths and prints the leak OTA's sizing bounds, and the trim factor on R that the corner needs with the resistors' coefficient put back, against the drawn span |
 | `make neuron` | runs the whole neuron at typical |
 | `make corners`, `make mc` | every bench at the three corners, and 300 mismatch samples of the resting offset |
-| `make core` | draws the five blocks into `build/layout/`, runs their own configurations and renders `doc/layout_*.png` with `layout/render.py` |
+| `make core` | draws the five blocks and the tile into `build/layout/`, runs their own configurations and renders `doc/layout_*.png` with `layout/render.py` |
 | `make model` | the model bench at tt on the extracted core, and a fresh copy of its parameters in `model/parameters_tt.txt` for the logic bench |
 | `make bist` | the production test (test mode with the sequencer) at the three corners, each count with its verdict against 8 to 40 |
-| `make flow` | the sequencer through the stock OpenROAD flow, and `doc/flow_test_sequencer.png` |
-| `make datasheet` | runs every configuration and the model bench at each corner, then writes `doc/datasheet.md` and its plots with `doc/datasheet.py` |
+| `make trim` | the trim search on 30 mismatch draws at tt (two cores, `TRIM_CORES`), and the spread of tau before and after in `doc/trim_spread.txt` |
+| `make flow` | `neuron_logic` (test sequencer and trim register) through the stock OpenROAD flow, and `doc/flow_neuron_logic.png` |
+| `make datasheet` | runs every configuration, the model bench and the trim sweep at each corner, then writes `doc/datasheet.md` and its plots with `doc/datasheet.py` |
 | `make test` | the Python tests |
 | `make symbols` | rewrites the cell symbols from the schematics with xschem's own `make_sym.awk` |
 
@@ -108,16 +111,16 @@ The tools are the ones installed on the design machine: ngspice 45, xschem, Magi
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics and symbols: bias_mirror, leak_ota, membrane, threshold_comparator, refractory_oneshot |
-| `netlist/` | `lif_neuron.spice`, the hand-written top |
-| `rtl/` | the test sequencer and its d_cosim wrapper |
+| `netlist/` | `lif_neuron.spice`, the hand-written top, which is also the tile's schematic for LVS |
+| `rtl/` | the test sequencer and its d_cosim wrapper, the trim register, and `neuron_logic`, which holds both for the flow |
 | `model/` | the real-number model, its rate bench and the model bench that takes its parameters from the extracted core |
-| `tb/` | the sequencer's self-checking logic bench around the model, and its reset test |
+| `tb/` | the self-checking logic bench of the sequencer and the trim register around the model, and their reset test |
 | `flow/` | the OpenROAD flow script, its configuration, SDC and corner timing |
-| `benches/` | the system benches run by `signoff`, and `benches/blocks/` with each leaf's own design bench |
+| `benches/` | the system benches run by `signoff`, the model bench's decks, the trim search and its spread script, and `benches/blocks/` with each leaf's own design bench |
 | `ekv/` | EKV parameter extraction and the leak OTA's closed-form bounds |
-| `layout/` | Magic Tcl scripts of the five drawn blocks, the drawing helpers they share (`draw.tcl`) and the KLayout script that renders their pictures |
-| `signoff/` | the six configurations that CI runs, the copied limits and the pending list. `signoff/design/` holds design configurations that CI does not run: the leaf cells' own benches (`blocks.toml`) and the crossings on the schematics (`crossings.toml`) and on the drawn blocks (`crossings_drawn.toml`) |
-| `doc/` | design review table, notes on design failures and attempts, the crossings table and layout pictures |
+| `layout/` | Magic Tcl scripts of the five drawn blocks and of the tile, the drawing helpers they share (`draw.tcl`) and the KLayout script that renders their pictures |
+| `signoff/` | the seven configurations that CI runs, the copied limits and the pending list. `signoff/design/` holds design configurations that CI does not run: the leaf cells' own benches (`blocks.toml`), the crossings on the schematics (`crossings.toml`) and on the drawn blocks (`crossings_drawn.toml`), and the trim sweep (`trim_sweep.toml`) |
+| `doc/` | the datasheet and its generator, the design review table, notes on design failures and attempts, the trim register and the trim spread record, the crossings table and layout pictures |
 | `tests/` | pytest tests, their cases and the planted faults |
 
 ## Using the neuron
@@ -139,6 +142,14 @@ Each block is a Magic Tcl script in `layout/`, which places the kit's own device
 | refractory_oneshot | MIM timer, ramp mirror in 2/2 fingers, hold gate in two fingers with vmem on the shared drain, vmem at the right edge on metal2 | 816 um2 | refractory 0.555, 0.662, 0.455 us (`oneshot`) |
 
 Areas and block figures come from the same CI run as the Results. Every block has its substrate and well ties in guard rings and its ports labelled on metal in the top cell, and brings vmem to its own edge on metal2 for the tile's route. vmem runs on one metal layer with no VDD line beside or over it, and the capacitance from vmem to VDD and n-well that the `ripple` bench prints as c_par_ff is 41.2 fF at tt and 43.3 fF at ss_cold. The membrane's extraction adds about 22 fF a unit between the MIM's metal4 top plate and its metal3 bottom plate on top of the MIM model, so the membrane reads 2.10 pF at tt in the `kick` bench against the model's 2.0 pF; the extraction was taken as it is. A planted layout fault, the comparator's mirror via left out, must fail LVS in the comparator's configuration.
+
+### The tile
+
+`layout/lif_neuron.tcl` reads the five blocks' GDS, takes their sizes and pin positions from Magic rather than from typed numbers, places them and draws the wires between their pins, with no router. The bottom row holds the membrane and the leak OTA with a 2.2 um channel between them, and the top row the one-shot over the membrane, then the comparator and the bias mirror over the leak OTA. vmem is one metal2 trunk that rises through the membrane's free strip beside its MIM array, from the membrane's own vmem line to the one-shot's vmem pin, with stubs across the channel to the leak OTA's out and inn and under the comparator to its inp. Along its length no vdd line runs beside, over or under it: the array's vss bottom plate and the channel lie beside it, and the leak OTA's n-well starts above its out pin, 5 um away. Its top end meets the one-shot's vmem pin where that block was drawn, at the edge of its own hold PMOS's n-well ring. Between the rows a vss rail separates the leak OTA's vdd strap, which stays 20 um from the trunk, from the stub to the comparator. Bias currents and fire run on metal4 tracks over the top row, with metal3 drops and via stacks onto the blocks' pins, and every block keeps its own rings.
+
+The vdd rail runs along the top edge and the vss rail along the bottom edge over the whole width on metal1, so tiles abut in a row and share them. Every signal pin is on the top or bottom edge (metal3 for the references, spike and leak_trim, metal2 for iin and test_en), so an abutting tile touches nothing but rails. Magic writes the LEF beside the GDS, and `signoff/lif_neuron.toml` checks the tile's DRC, LVS against `netlist/lif_neuron.spice`, its LEF, and the ripple row on its extraction at three corners. The datasheet has the pin map with each pin's edge and position.
+
+![lif_neuron](doc/layout_lif_neuron.png)
 
 ![bias_mirror](doc/layout_bias_mirror.png)
 ![leak_ota](doc/layout_leak_ota.png)
