@@ -86,59 +86,59 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Test current switched on. The test source's diode collapsed while test_en was low, so the copy started with its gate at 0 V and dumped its charge into vmem at turn-on: 89.7 mV at tt, 44.9 mV at ss_cold and 171.1 mV at ff_hot on the old membrane (note Test current kick).
      - serious
      - The test diode and its copy conduct all the time, so the copy's gate never moves. test_en only steers the copy's drain into vmem or into a dump node that an NMOS diode holds near vmem's level, through two equal minimum PMOS switches. The idle test path draws about 4 uA from VDD (4.17 uA at tt in the membrane's own run).
-     - The project's row ``test_kick`` (10 mV) on the ``kick`` bench of ``signoff/membrane.toml`` at every corner, both edges: -0.06 and 0.10 mV at tt, -0.04 and 0.11 mV at ss_cold, -0.16 and 0.12 mV at ff_hot in the CI run named in the README.
+     - The project's row ``test_kick`` (10 mV) on the ``kick`` bench of ``signoff/membrane.toml`` at every corner, both edges: -0.06 and 0.10 mV at tt, -0.04 and 0.10 mV at ss_cold, -0.16 and 0.12 mV at ff_hot in the CI run on commit 2f08925.
    * - U2
      - Membrane drawn. One 31.47 um cap_mim_m3_1 exceeds the kit generator's 30 um, which draws 1.82 pF.
      - moderate
      - Four repeated 15.64 um units in a 2 x 2 array, top plate on vmem, bottom plate on vss.
-     - The membrane's configuration, whose LVS holds the four units to the schematic, and its ``test`` row.
+     - The membrane's configuration, whose LVS holds the four units to the schematic, and its ``test`` row (1.93 to 2.10 uA), in the CI run on commit 2f08925.
    * - U3
      - Leak OTA load mirror. The outer fingers had no dummies and sat 1 um from the well edge, so well proximity and diffusion length shifted one side only.
      - moderate
      - One dummy finger at each end tied to vdd, and the n-well edge 2.5 um from the outer gates.
-     - leak_ota's configuration, and ``rest`` on the redrawn block: -4.99 to 7.41 mV at 3 sigma of 30 samples in the CI run.
+     - leak_ota's configuration, and ``rest`` with 30 samples: -4.99 to 7.41 mV at 3 sigma on the extracted leaves in the CI run on commit e1868c1, and -5.63 to 8.49 mV on the extracted tile in the CI run on commit 2f08925, where the same seeds draw other devices and the 8 mV stretch row is missed.
    * - U4
      - Mirrors of unequal fingers. The one-shot's 4 um diode finger against a 2 um copy, and the comparator's 8 um tail against its 2 um diode, set their ratios across a model bin edge.
      - moderate
      - The one-shot's diode is two 2/2 fingers beside its 2/2 copy, and its timing capacitor went from 10.25 to 9.63 um a side to bring the period back from 0.612 to 0.555 us at tt (``oneshot``, extracted). The comparator's tail is four 2/2 fingers in one diffusion with its 2/2 diode.
-     - ``oneshot`` and ``delay`` in the blocks' own configurations, and the neuron's refractory rows at three corners.
+     - ``oneshot`` and ``delay`` in the blocks' own configurations, and the neuron's refractory rows at three corners, in the CI run on commit 2f08925.
    * - U5
      - Comparator pair and load. The inp fingers owned the unshared end diffusions and the dummies sat in diffusions of their own.
      - moderate
      - A dummy finger at each end of the pair's and of the load's own diffusion, off, with its outer diffusion on the supply and a schematic device of its own (note Comparator dummies in the pair's diffusion).
-     - The comparator's configuration (DRC, LVS and ``delay``).
+     - The comparator's configuration (DRC, LVS, ``delay`` and the planted via fault), in the CI run on commit 2f08925.
    * - U6
      - vmem route. The leak OTA's inn pin sat between the pair rows and its out pin inside the ring, and the blocks were joined by ideal nets.
      - moderate
-     - Every drawn block brings vmem to its own edge on metal2: the leak OTA's out and inn at its left edge, the comparator's inp at its bottom edge, the one-shot's and the membrane's vmem at their right edges. The tile that routes it comes next.
-     - The blocks' configurations (LVS on the edge pins). The tile and its ripple row stand in the pending list.
+     - Every drawn block brings vmem to its own edge on metal2, and the tile ``lif_neuron`` joins them with one metal2 trunk up the membrane's free strip beside its MIM array, with no vdd line beside, over or under it, and stubs to the leak OTA's out and inn and the comparator's inp. The neuron's configuration lists the tile, so every deck that places lif_neuron simulates its extraction.
+     - ``signoff/lif_neuron.toml`` (DRC, LVS, LEF and ``ripple`` on the extracted tile at three corners: 31.3, 31.1 and 30.8 dB on the worst sine, 28.7, 28.8 and 28.4 dB on the square) and the neuron's benches on the tile, in the CI run on commit 2f08925.
    * - U7
      - Supply steps. A 100 mV peak square with 2 ns edges couples straight through C_par before the loop acts.
      - moderate
      - ``ripple`` adds the square at 30 kHz as an eleventh rejection_db under the locked row.
-     - ``ripple`` at three corners: 28.85, 28.92 and 28.55 dB on the square at tt, ss_cold and ff_hot in the CI run, with c_par_ff of 41.2, 43.3 and 39.0 fF.
+     - ``ripple`` at three corners on the extracted tile: 28.67, 28.76 and 28.37 dB on the square at tt, ss_cold and ff_hot, with c_par_ff of 41.2, 43.5 and 39.0 fF, in the CI run on commit 2f08925.
    * - U8
      - A flat 40 fF budget. The leak OTA's load takes most of it, and shrinking the load would cost the offset's stretch row.
      - serious
      - C_par is budgeted as C_node/42 at each corner and held by the square wave under the locked row. The load keeps its size.
-     - ``ripple`` with its square wave at three corners, as U7. The margin on the square is 2.55 dB at ff_hot, under the 3 dB at which the plan moves the load behind a cascode; that decision is taken on the tile.
+     - ``ripple`` with its square wave at three corners on the tile, as U7, in the CI run on commit 2f08925. The margin on the square is 2.37 dB at ff_hot on the tile, under the 3 dB at which the plan moves the load behind a cascode. The cascode has not been drawn.
    * - U9
      - Trim span. With 1/gm near 160 kOhm against 284 kOhm of R, a top code of R x 1.60 left the trimmed tau on the 0.95 us floor at ff_hot.
      - moderate
      - Binary-weighted segments span R x 0.69 to x 1.75 of the untrimmed value in 32 codes, code 22 untrimmed, and ``make ekv`` prints the factor each corner needs (1.068, 0.760 and 1.537 at tt, ss and ff).
-     - The project's row ``leak_trim`` on the ``trim`` bench at three corners with the coefficient put back: code 22, 31 and 6 at tt, ss_cold and ff_hot, tau 0.989 to 1.003 us in the CI run. ss_cold needs the top code.
+     - The project's row ``leak_trim`` on the ``trim`` bench at three corners with the coefficient put back: code 22, 31 and 6 at tt, ss_cold and ff_hot, tau 0.987 to 1.003 us in the CI run on commit 2f08925. ss_cold needs the top code. ``make trim`` covers 30 mismatch draws at tt (its record, ``doc/trim_spread.txt``, names its run).
    * - U10
      - Trim switches on the rail. An on switch's gate at VDD couples the rail into the pair's sources, and 2 um switches took the square below 26 dB.
      - moderate
      - nfet_01v8 switches of 0.5/0.15 (0.75 fF of gate when on), and every bench drives leak_trim from the rippling rail through kit buffers.
-     - ``ripple`` with its square wave, whose trim bits come from sky130_fd_sc_hd__buf_1 cells on the neuron's own rail.
+     - ``ripple`` with its square wave, whose trim bits come from sky130_fd_sc_hd__buf_1 cells on the neuron's own rail, in the CI run on commit 2f08925.
    * - U11
      - Model at another code. A model taken at the chosen code against transistors at the untrimmed code moves the rate by 6 to 32%.
      - moderate
      - The agreement rows stay at the untrimmed code, and the trimmed model is compared once more at the chosen code.
-     - ``model`` at code 22 (every bench's default). The comparison at the chosen code stands in the pending list with the trimmed model.
+     - ``model`` in the CI run on commit 2f08925: model_agreement at code 22 and the project's row model_agreement_trimmed at the code the trim search picks (22 at tt, so the two agree there). ``make datasheet`` runs the model bench at all three corners, where ss_cold and ff_hot pick codes 31 and 6.
    * - U12
      - Tile ports. A tile drawn with nine pins could not carry the trim's switch gates.
      - moderate
-     - leak_trim[4:0] is in leak_ota and lif_neuron now, so the tile is drawn once with fourteen pins.
-     - leak_ota's LVS with its five trim pins, and every bench of the neuron, which drives the five bits.
+     - leak_trim[4:0] is in leak_ota and lif_neuron, so the tile is drawn once with fourteen pins.
+     - The tile's LVS and LEF with its fourteen pins in ``signoff/lif_neuron.toml``, leak_ota's LVS with its five trim pins, and every bench of the neuron, which drives the five bits, in the CI run on commit 2f08925.

@@ -2,7 +2,7 @@
 
 allquietneuron is a leaky integrate-and-fire neuron for mixed-signal neuromorphic chips on SKY130. Its membrane time constant is 1 us, about a thousand times faster than biology, and it holds that while the spike-routing logic next to it shakes the 1.8 V rail. A 2 pF MIM membrane is charged by the input current and leaked back to E_leak by a degenerated OTA of 2 uS. When the membrane crosses V_thr a comparator fires a one-shot, which holds the membrane at V_reset for the refractory period and drives the spike output for exactly that long. A spike-count test mode lets the production tester check the whole neuron with one digital read.
 
-The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset and the one-shot's trip point are all taken against ground, and every current that enters the membrane comes from a source whose gate moves with VDD. Supply ripple therefore reaches the membrane only through junction and overlap capacitance (41 fF against 2 pF in the `ripple` bench at tt, every block extracted), and below the leak loop's unity-gain frequency, about 150 kHz, the loop rejects what is left. A 5-bit code, leak_trim[4:0], trims the leak OTA's degeneration per neuron, so that tau can be brought to 1.0 us at every corner.
+The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset and the one-shot's trip point are all taken against ground, and every current that enters the membrane comes from a source whose gate moves with VDD. Supply ripple therefore reaches the membrane only through junction and overlap capacitance (41 fF against 2 pF in the `ripple` bench at tt, on the extracted tile), and below the leak loop's unity-gain frequency, about 150 kHz, the loop rejects what is left. A 5-bit code, leak_trim[4:0], trims the leak OTA's degeneration per neuron, so that tau can be brought to 1.0 us at every corner.
 
 ```
             iin (sink)                        test_en (from test_sequencer)
@@ -21,41 +21,46 @@ The membrane is ground-referenced. The MIM's other plate, E_leak, V_thr, V_reset
 
 ## Results
 
-All five blocks are drawn, and every bench of the neuron simulates their extracted netlists, with the kit's sky130_fd_sc_hd__buf_1 (which carries spike, test_en and the trim bits) extracted from the kit's own layout. `netlist/lif_neuron.spice` joins the blocks with ideal nets until the tile is drawn, so no bench sees the route between blocks yet. `signoff` now calls every figure of the neuron `configured` (the netlist column of `spec/values.csv`, meaning that every cell in the run is extracted), and each block's own figure `layout`. Every bench runs at the untrimmed code 22, which `benches/references.spice` sets for all of them. All figures come from `.ci/run` on a fresh clone of commit e1868c1 with an empty HOME, where all six configurations ended in SIGNOFF PASS in 8 min 7 s. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The neuron is drawn as one tile, and every figure below comes from `.ci/run` on a fresh clone of commit 2f08925 with an empty HOME, where six configurations ended in SIGNOFF PASS and the tile's own ended in SIGNOFF OPEN on its area goal alone, in 16 min 20 s. Every bench runs at the untrimmed code 22, which `benches/references.spice` sets for all of them, except where a row names the trim. The last column says what each figure was simulated on: the extracted tile (the flat extraction of `lif_neuron` with the wiring between its blocks), the extracted leaves (each block's own extraction, joined by the ideal nets of `netlist/lif_neuron.spice`), the model, the RTL or the routed logic. The kit's sky130_fd_sc_hd__buf_1, which carries spike, test_en and the trim bits in the benches, is extracted from the kit's own layout throughout, and `signoff` labels every figure of the neuron `configured` (every cell in the run extracted). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Firing rate at 2 uA | `neuron` | 0.3125 to 1.5625 MHz | 0.961 | 0.829 | 1.137 |
-| Leak time constant, rising and falling | `leak` | 0.6 to 1.6 us | 1.003, 0.993 | 1.246, 1.233 | 0.823, 0.814 |
-| Leak time constant with the resistors' tempco put back | `leak_tempco` | 0.6 to 1.6 us (own row) | 1.000, 0.989 | 1.303, 1.291 | 0.751, 0.744 |
-| Trimmed tau with the tempco put back, and its code | `trim` | 0.95 to 1.05 us (own row) | 1.000, 0.989 (22) | 1.001, 0.987 (31) | 1.003, 0.994 (6) |
-| Ripple rejection, worst of ten sine tones from 10 kHz to 10 MHz | `ripple` | 26 dB or more | 31.3 | 31.3 | 30.8 |
-| Ripple rejection, 30 kHz square with 2 ns edges | `ripple` | 26 dB or more | 28.8 | 28.9 | 28.6 |
-| vmem to VDD capacitance (printed only) | `ripple` | C_node/42 | 41.2 fF | 43.3 fF | 39.0 fF |
-| Resting offset, 3 sigma about the mean of 30 samples | `rest` | 15 mV (8 mV stretch) | -4.99 to 7.41 | | |
-| Refractory period | `neuron` | 0.3 to 0.8 us | 0.546 | 0.651 | 0.442 |
-| Test-mode count | `testmode` | 8 to 40 | 25 | 21 | 29 |
-| Supply current, rest and firing | `neuron` | 30 uA at tt | 11.0, 11.7 | 10.9, 11.3 | 11.4, 13.7 |
-| Leak loop phase margin, code 22 and code 31 | `loop` | 60 deg or more | 84.2, 82.7 | 85.5, 84.1 | 82.9, 81.4 |
-| Rate shift under 1 MHz ripple, 1 uA (stretch) | `ripple_rate` | within 1 % | -0.015 | -0.015 | 0.008 |
-| Reset hold at the ripple trough, 4 uA | `reset_hold` | 20 mV (own row) | 0.8 | 18.2 | 0.5 |
-| Input pin at the ripple trough, 4 uA | `reset_hold` | 0.4 V or more (own row) | 1.00 | 0.71 | 1.33 |
-| Rest level before the input starts | `neuron` | 50 mV (own row) | 1.2 | -1.8 | 5.0 |
-| Model against transistors at 1, 2 and 4 uA | `model` | within 10 % | -0.60, -0.84, -2.60 | | |
-| Model against transistors at 0.6 uA | `model` | printed only | -3.71 | | |
-| Rheobase, transistors and model | `model` | printed only | 0.498, 0.499 uA | | |
-| Refractory period the model takes from its block bench | `model` | 0.3 to 0.8 us (own row) | 0.573 | | |
-| Logic bench failures | `logic` | 0 | 0 | | |
-| Unknown outputs after reset | `reset` | 0 | 0 | | |
-| Route violations, setup slack (slow), hold slack (fast), 5% derate | `flow` | 0, 0 ns or more | 0, 95.9 ns, 0.164 ns | | |
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Simulated on |
+|---|---|---|---|---|---|---|
+| Firing rate at 2 uA | `neuron` | 0.3125 to 1.5625 MHz | 0.967 | 0.835 | 1.141 | extracted tile |
+| Leak time constant, rising and falling | `leak` | 0.6 to 1.6 us | 1.007, 0.996 | 1.249, 1.237 | 0.826, 0.817 | extracted tile |
+| Leak time constant with the resistors' tempco put back | `leak_tempco` | 0.6 to 1.6 us (own row) | 1.000, 0.989 | 1.303, 1.291 | 0.751, 0.744 | extracted leaves |
+| Trimmed tau with the tempco put back, and its code | `trim` | 0.95 to 1.05 us (own row) | 1.000, 0.989 (22) | 1.001, 0.987 (31) | 1.003, 0.994 (6) | extracted leaves |
+| Ripple rejection, worst of ten sine tones from 10 kHz to 10 MHz | `ripple` | 26 dB or more | 31.3 | 31.1 | 30.8 | extracted tile |
+| Ripple rejection, 30 kHz square with 2 ns edges | `ripple` | 26 dB or more | 28.7 | 28.8 | 28.4 | extracted tile |
+| The same two rows in the tile's own configuration | `ripple` | 26 dB or more | 31.3, 28.7 | 31.1, 28.8 | 30.8, 28.4 | extracted tile |
+| vmem to VDD capacitance (printed only) | `ripple` | C_node/42 | 41.2 fF | 43.5 fF | 39.0 fF | extracted tile |
+| Resting offset, 3 sigma about the mean of 30 samples | `rest` | 15 mV (8 mV stretch) | -5.63 to 8.49, stretch missed | | | extracted tile |
+| Refractory period | `neuron` | 0.3 to 0.8 us | 0.537 | 0.641 | 0.437 | extracted tile |
+| Test-mode count | `testmode` | 8 to 40 | 25 | 21 | 29 | extracted tile |
+| Supply current, rest and firing | `neuron` | 30 uA at tt | 11.0, 11.8 | 10.9, 11.3 | 11.4, 13.7 | extracted tile |
+| Leak loop phase margin, code 22 and code 31 | `loop` | 60 deg or more | 84.2, 82.7 | 85.5, 84.1 | 82.9, 81.4 | extracted leaves |
+| Rate shift under 1 MHz ripple, 1 uA (stretch) | `ripple_rate` | within 1 % | -0.016 | 0.016 | 0.007 | extracted tile |
+| Reset hold at the ripple trough, 4 uA | `reset_hold` | 20 mV (own row) | 0.8 | 18.2 | 0.5 | extracted tile |
+| Input pin at the ripple trough, 4 uA | `reset_hold` | 0.4 V or more (own row) | 1.00 | 0.71 | 1.33 | extracted tile |
+| Rest level before the input starts | `neuron` | 50 mV (own row) | 1.2 | -1.8 | 5.0 | extracted tile |
+| Model against transistors at 1, 2 and 4 uA | `model` | within 10 % | -0.90, -1.63, -3.79 | | | model against the extracted tile |
+| The same at the code the trim search picks (22 at tt) | `model` | within 10 % (own row) | -0.90, -1.63, -3.79 | | | model against the extracted tile |
+| Model against transistors at 0.6 uA | `model` | printed only | -3.76 | | | model against the extracted tile |
+| Rheobase, transistors and model | `model` | printed only | 0.498, 0.499 uA | | | extracted tile, model |
+| Refractory period the model takes from its block bench | `model` | 0.3 to 0.8 us (own row) | 0.573 | | | extracted leaves |
+| Logic bench failures (sequencer and trim register) | `logic` | 0 | 0 | | | RTL and model |
+| Unknown outputs after reset | `reset` | 0 | 0 | | | RTL |
+| Route violations, setup slack (slow), hold slack (fast), 5% derate | `flow` | 0, 0 ns or more | 0, 96.1 ns, 0.163 ns | | | routed `neuron_logic` |
+| Tile area | `lif_neuron` | 7,500 um2 (goal) | 15,766 um2, missed | | | drawn tile |
 
-The supply currents and loop margins at ss_cold and ff_hot for rows that bind at tt alone, the unity-gain frequencies and c_par_ff were read from the same run's logs. The supply current includes the idle test path (below).
+The supply currents and loop margins at ss_cold and ff_hot for rows that bind at tt alone, the unity-gain frequencies and c_par_ff were read from the same run's logs. The supply current includes the idle test path (below). The model bench's block benches split between the tile and the leaves: its leak sweep, tau and comparator delay place the whole neuron and so see the tile, while its test source, comparator trip and refractory pulse place only the blocks they need.
 
-The resting offset draws its mismatch on the extracted blocks, whose extraction writes every finger as a device of its own, so each finger takes its own draw, as on silicon. It meets the 8 mV stretch row with less margin than before the redraw (-4.61 to 6.71 mV on commit 217b6fa). Which devices of the redrawn leak OTA or of the newly drawn blocks account for the difference has not been traced. `make mc` (`signoff sim signoff/neuron.toml rest --corner tt --samples 300`), run once on commit 2d23004, gave -4.84 to 7.22 mV at 3 sigma (mean 1.19 mV, sigma 2.01 mV) on the same extracted neuron, inside the 8 mV stretch row. The attempts that led to the present load are kept in the note Resting offset against the stretch row, in `doc/`.
+The route between the blocks costs little. Against the last run on the leaves joined by ideal nets (commit e1868c1), c_par_ff moved from 41.2, 43.3 and 39.0 fF to 41.2, 43.5 and 39.0 fF, and the square wave from 28.8, 28.9 and 28.6 dB to 28.7, 28.8 and 28.4 dB. The square wave keeps 2.37 dB of margin at ff_hot on the tile, under the 3 dB at which the plan moves the leak OTA's load behind a PMOS cascode. That change has not been made. It takes the leak OTA's schematic and layout, and the cascode's headroom at the 1.52 V trough has not been checked yet.
 
-The square wave keeps 2.55 dB of margin at ff_hot, under the 3 dB at which the plan moves the leak OTA's load behind a cascode. That decision is taken on the tile, whose vmem route adds to c_par_ff. The trim reaches 1.0 us at ss_cold only with its top code 31, so it has no range left there for mismatch. Both are in the note Leak trim.
+The resting offset's stretch row (8 mV) was met on the leaves (-4.99 to 7.41 mV on commit e1868c1, and -4.84 to 7.22 mV from 300 samples of `make mc` on 2d23004) and is missed on the tile at 8.49 mV. The tile holds the same devices, but its flat netlist orders them differently, so the same fixed seeds give other draws, and 30 samples set sigma only within about 13%. The row stays unmet in `signoff/pending` with this figure. The stretch row gates nothing, and the 15 mV row holds.
 
-`signoff/pending` lists what is not built yet: the tile that places the five blocks, the trim register, the trimmed model, `make trim`, the datasheet with the trim and the conductance-based synaptic input. Every row of the specification is met. Four planted faults are caught in CI: the input mirror in regular VT (input_pin_headroom, now patched into the membrane's layout too), the one-shot's bias at four units (model_refractory, patched into the bias mirror's layout too), the sequencer's window one cycle short (logic_bench) and the comparator's mirror via left out (LVS). `make bist` and `make datasheet` were not rerun; `doc/datasheet.md` still holds the run on commit 217b6fa.
+The trim reaches 1.0 us at ss_cold only with its top code 31, so it has no range left there for mismatch (note Leak trim). `make trim` covers tt alone.
+
+`signoff/pending` lists what is not met or not built: the tile's area (below), the resting offset's stretch row on the tile, the datasheet until it is regenerated and the conductance-based synaptic input of a later release. Every row of the specification's table is met at every corner, and the stretch row for the ripple's rate shift too. Five planted faults are caught in CI: the input mirror in regular VT (input_pin_headroom), the one-shot's bias at four units (model_refractory), the sequencer's window one cycle short and the trim register reset to mid-scale (both logic_bench), and the comparator's mirror via left out (LVS). The two circuit faults are patched into the blocks' layout scripts too, and their build redraws the tile.
 
 ## Leak trim
 
@@ -131,7 +136,7 @@ The test source conducts all the time, and test_en only steers its 2 uA into vme
 
 ## Layout
 
-Each block is a Magic Tcl script in `layout/`, which places the kit's own devices with `magic::gencell` and draws their wires, with the rectangle, via, tap-ring and pin helpers of `layout/draw.tcl`. `make core` runs them into `build/layout/` and checks each block in its own configuration (DRC, LVS, extraction and one row on the block alone, loaded by its next stage). GDS and extracted netlists stay in `build/`.
+Each block is a Magic Tcl script in `layout/`, which places the kit's own devices with `magic::gencell` and draws their wires, with the rectangle, via, tap-ring and pin helpers of `layout/draw.tcl`. `make core` runs them and the tile's script into `build/layout/` and checks each in its own configuration (DRC, LVS, extraction and one row on the block or tile alone, a block loaded by its next stage). GDS, LEF and extracted netlists stay in `build/`.
 
 | Block | Layout | Area | Row on the block alone (tt, ss_cold, ff_hot) |
 |---|---|---|---|
@@ -141,13 +146,15 @@ Each block is a Magic Tcl script in `layout/`, which places the kit's own device
 | threshold_comparator | pair ABBA and load ABBA each with a dummy at both ends of its own diffusion, tail as four 2/2 fingers beside its 2/2 diode, inp at the bottom edge on metal2 | 282 um2 | delay 18.1, 19.3, 16.4 ns (`delay`) |
 | refractory_oneshot | MIM timer, ramp mirror in 2/2 fingers, hold gate in two fingers with vmem on the shared drain, vmem at the right edge on metal2 | 816 um2 | refractory 0.555, 0.662, 0.455 us (`oneshot`) |
 
-Areas and block figures come from the same CI run as the Results. Every block has its substrate and well ties in guard rings and its ports labelled on metal in the top cell, and brings vmem to its own edge on metal2 for the tile's route. vmem runs on one metal layer with no VDD line beside or over it, and the capacitance from vmem to VDD and n-well that the `ripple` bench prints as c_par_ff is 41.2 fF at tt and 43.3 fF at ss_cold. The membrane's extraction adds about 22 fF a unit between the MIM's metal4 top plate and its metal3 bottom plate on top of the MIM model, so the membrane reads 2.10 pF at tt in the `kick` bench against the model's 2.0 pF; the extraction was taken as it is. A planted layout fault, the comparator's mirror via left out, must fail LVS in the comparator's configuration.
+Areas and block figures come from the same CI run as the Results. Every block has its substrate and well ties in guard rings and its ports labelled on metal in the top cell, and brings vmem to its own edge on metal2 for the tile's route. The capacitance from vmem to VDD and n-well that the `ripple` bench prints as c_par_ff is 41.2 fF at tt and 43.5 fF at ss_cold on the tile. The membrane's extraction adds about 22 fF a unit between the MIM's metal4 top plate and its metal3 bottom plate on top of the MIM model, so the membrane reads 2.10 pF at tt in the `kick` bench against the model's 2.0 pF; the extraction was taken as it is. A planted layout fault, the comparator's mirror via left out, must fail LVS in the comparator's configuration.
 
 ### The tile
 
 `layout/lif_neuron.tcl` reads the five blocks' GDS, takes their sizes and pin positions from Magic rather than from typed numbers, places them and draws the wires between their pins, with no router. The bottom row holds the membrane and the leak OTA with a 2.2 um channel between them, and the top row the one-shot over the membrane, then the comparator and the bias mirror over the leak OTA. vmem is one metal2 trunk that rises through the membrane's free strip beside its MIM array, from the membrane's own vmem line to the one-shot's vmem pin, with stubs across the channel to the leak OTA's out and inn and under the comparator to its inp. Along its length no vdd line runs beside, over or under it: the array's vss bottom plate and the channel lie beside it, and the leak OTA's n-well starts above its out pin, 5 um away. Its top end meets the one-shot's vmem pin where that block was drawn, at the edge of its own hold PMOS's n-well ring. Between the rows a vss rail separates the leak OTA's vdd strap, which stays 20 um from the trunk, from the stub to the comparator. Bias currents and fire run on metal4 tracks over the top row, with metal3 drops and via stacks onto the blocks' pins, and every block keeps its own rings.
 
 The vdd rail runs along the top edge and the vss rail along the bottom edge over the whole width on metal1, so tiles abut in a row and share them. Every signal pin is on the top or bottom edge (metal3 for the references, spike and leak_trim, metal2 for iin and test_en), so an abutting tile touches nothing but rails. Magic writes the LEF beside the GDS, and `signoff/lif_neuron.toml` checks the tile's DRC, LVS against `netlist/lif_neuron.spice`, its LEF, and the ripple row on its extraction at three corners. The datasheet has the pin map with each pin's edge and position.
+
+The tile is 140.98 x 111.83 um, 15,766 um2 (lif_neuron.area_um2 in the CI run named under Results), against 9,881 um2 for the five blocks' own boxes and a budget of 7,500 um2, so tiles abut in a row at a pitch of 140.98 um. The budget cannot be met by placement alone. Only the membrane's and the one-shot's MIM arrays leave room beneath them, about 1,430 um2 in all, so no placement of the blocks as drawn comes under about 8,450 um2. The leak OTA (4,123 um2, with empty corners inside its ring) and the bias mirror (2,314 um2) would have to be redrawn smaller, and the top row is as tall as it is only because the bias mirror sits there. Moving the bias mirror beside the leak OTA, or the comparator under the membrane's array, was weighed on the blocks' boxes at 15,000 to 15,400 um2 and not drawn.
 
 ![lif_neuron](doc/layout_lif_neuron.png)
 
