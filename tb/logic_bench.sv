@@ -38,19 +38,7 @@ module logic_bench;
         .v_mem   (v_mem)
     );
 
-    neuron_logic dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .spike      (spike),
-        .trim_write (trim_write),
-        .trim_data  (trim_data),
-        .test_en    (test_en),
-        .busy       (busy),
-        .done       (done),
-        .count      (count),
-        .leak_trim  (leak_trim)
-    );
+    neuron_logic dut (.*);
 
     // Clock
     // The model moves spike on its 0.25 ns step grid, so the clock edges are

@@ -20,19 +20,7 @@ module reset_bench;
     logic [7:0]  count;
     logic [4:0]  leak_trim;
 
-    neuron_logic dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .spike      (spike),
-        .trim_write (trim_write),
-        .trim_data  (trim_data),
-        .test_en    (test_en),
-        .busy       (busy),
-        .done       (done),
-        .count      (count),
-        .leak_trim  (leak_trim)
-    );
+    neuron_logic dut (.*);
 
     initial forever #(PERIOD_NS / 2) clk = ~clk;
 

@@ -74,7 +74,7 @@ Each side of the leak OTA's degeneration is a fixed part in series with five bin
 
 The code is held by `rtl/trim_register.sv`, five flip-flops that load trim_data on a clock edge with trim_write high and reset asynchronously to code 22. It sits beside the test sequencer in `rtl/neuron_logic.sv`, which is the block that goes through the stock flow. Its ports, write procedure and write timing at the flow's slow and fast corners are in the note Leak trim register. Each on switch puts 0.75 fF of gate on the degeneration, so every bench drives the five bits through kit buffers on the neuron's own rail, and ripple reaches the switches' gates as it will from the register.
 
-The `trim` bench searches the codes at the corner it is given, with the resistors' temperature coefficient put back as silicon has it: codes 0, 22 and 31, then the code where a straight line through codes 0 and 31 meets 1.0 us and its two neighbours, and it keeps the code nearest 1.0 us. `make trim` runs that search on 30 mismatch draws at tt and writes the spread of tau before and after into `doc/trim_spread.txt`, which names its run. `signoff/design/trim_sweep.toml` sweeps all 32 codes at a corner for the datasheet's curve, and `make ekv` prints the factor on R that each corner needs against the drawn span (note Leak trim).
+The `trim` bench searches the codes at the corner it is given, with the resistors' temperature coefficient put back as silicon has it: codes 0, 22 and 31, then the code where a straight line through codes 0 and 31 meets 1.0 us and its two neighbours, and it keeps the code nearest 1.0 us. `make trim` runs that search on 30 mismatch draws at tt and writes the spread of tau before and after into `doc/trim_spread.txt`, which names its run. On a fresh clone of commit 2f08925 (6.7 min on six cores) the untrimmed tau had a mean of 0.993 us and a 3 sigma of 0.056 us (0.938 to 1.049 us), and the trimmed tau a mean of 0.998 us and a 3 sigma of 0.022 us (0.976 to 1.020 us). The search chose codes 20 to 24, and every trimmed draw lies within 0.95 to 1.05 us, rising and falling. `signoff/design/trim_sweep.toml` sweeps all 32 codes at a corner for the datasheet's curve, and `make ekv` prints the factor on R that each corner needs against the drawn span (note Leak trim).
 
 ## Model and logic
 
