@@ -1,0 +1,32 @@
+Resting offset: one draw from a false operating point
+=====================================================
+
+``make mc`` (``signoff sim signoff/neuron.toml rest --corner tt --samples
+300``) was run once on the tile, on commit fd36b1e, to see whether the
+resting offset's stretch miss in CI (-5.63 to 8.49 mV at 3 sigma of 30
+samples) came from the route or from the draws. The run failed both offset
+rows at plus and minus 71 mV, because of a single draw.
+
+Sample 230 reported an offset of -407 mV. Rerun by hand from its own deck
+with the transient stretched to 40 us, it showed what happened. With the
+direct step skipped (noopiter) and gmin stepping off (gminsteps=0), ngspice
+ran source stepping, which found an operating point with vmem at -0.42 V, and
+from there the neuron never reached rest. vmem stood at 0.52 V after 3 us and
+0.49 V after 40 us, and e_leak sat 25 mV above its source, 25 uA through the
+bench's 1 kOhm out of a pin that only drives the leak OTA's input gates. The
+options were chosen against res_xhigh_po's false operating points, and this
+draw still found one. Which node holds the false state was not traced. The other 299 draws rested normally.
+
+Without sample 230 the 299 draws give a mean of 1.28 mV and a sigma of
+1.96 mV, or -4.61 to 7.16 mV at 3 sigma, inside the 8 mV stretch row and
+close to the 300 draws on the leaves (-4.84 to 7.22 mV on commit 2d23004).
+The first 30 draws, the set that CI judges, give -5.63 to 8.49 mV. So the
+stretch miss in CI comes from which 30 draws the seeds pick on the tile's
+netlist, not from the route. The figure CI prints stands as the row's
+figure.
+
+Not fixed yet: the ``rest`` bench takes its figure 3 us after an operating
+point that it does not check. Setting ``.nodeset`` on vmem to E_leak, or
+failing a draw whose vmem is not within 50 mV of E_leak at the end, would
+either find the true rest or void the draw loudly. Either changes a bench
+that CI runs, so it waits for the next CI run.

@@ -56,7 +56,7 @@ The supply currents and loop margins at ss_cold and ff_hot for rows that bind at
 
 The route between the blocks costs little. Against the last run on the leaves joined by ideal nets (commit e1868c1), c_par_ff moved from 41.2, 43.3 and 39.0 fF to 41.2, 43.5 and 39.0 fF, and the square wave from 28.8, 28.9 and 28.6 dB to 28.7, 28.8 and 28.4 dB. The square wave keeps 2.37 dB of margin at ff_hot on the tile, under the 3 dB at which the plan moves the leak OTA's load behind a PMOS cascode. That change has not been made. It takes the leak OTA's schematic and layout, and the cascode's headroom at the 1.52 V trough has not been checked yet.
 
-The resting offset's stretch row (8 mV) was met on the leaves (-4.99 to 7.41 mV on commit e1868c1, and -4.84 to 7.22 mV from 300 samples of `make mc` on 2d23004) and is missed on the tile at 8.49 mV. The tile holds the same devices, but its flat netlist orders them differently, so the same fixed seeds give other draws, and 30 samples set sigma only within about 13%. The row stays unmet in `signoff/pending` with this figure. The stretch row gates nothing, and the 15 mV row holds.
+The resting offset's stretch row (8 mV) was met on the leaves (-4.99 to 7.41 mV on commit e1868c1, and -4.84 to 7.22 mV from 300 samples of `make mc` on 2d23004) and is missed on the tile at 8.49 mV. The tile holds the same devices, but its flat netlist orders them differently, so the same fixed seeds give other draws, and 30 samples set sigma only within about 13%. `make mc` on the tile (commit fd36b1e, run once) bears this out and shows a weakness of the bench. 299 of its 300 draws give -4.61 to 7.16 mV at 3 sigma (mean 1.28 mV, sigma 1.96 mV), and their first 30 are CI's -5.63 to 8.49 mV. Draw 230 started from a false operating point with vmem at -0.42 V, never reached rest and printed -407 mV, so the run as a whole failed both offset rows at plus and minus 71 mV (note Resting offset: one draw from a false operating point). The `rest` bench does not yet check that vmem has reached rest before it takes its figure. The row stays unmet in `signoff/pending` with CI's figure. The stretch row gates nothing, and the 15 mV row holds in CI.
 
 The trim reaches 1.0 us at ss_cold only with its top code 31, so it has no range left there for mismatch (note Leak trim). `make trim` covers tt alone.
 
