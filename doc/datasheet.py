@@ -271,6 +271,14 @@ def ripple_frequencies():
     return [float(word) for word in match.group(1).split()]
 
 
+def square_frequency():
+    text = (ROOT / "benches" / "ripple.sp").read_text()
+    match = re.search(r"square_period=\{1 / ([0-9.eE+-]+)\}", text)
+    if not match:
+        raise DatasheetError("no square period in the ripple bench")
+    return float(match.group(1))
+
+
 # Plots
 
 def plot_rate(path):
@@ -290,13 +298,17 @@ def plot_rate(path):
 
 
 def plot_ripple(path, values):
+    """The sine tones as a curve and the square wave, which the bench prints last, as a square marker."""
     frequencies = ripple_frequencies()
+    square = square_frequency()
     figure, axes = plot.subplots(figsize=(5.5, 3.4), dpi=100)
     for corner in CORNERS:
         rejection = [value for where, value, _ in values["ripple_rejection"] if where == corner]
-        if len(rejection) != len(frequencies):
-            raise DatasheetError(f"{len(rejection)} ripple tones at {corner}, {len(frequencies)} in the bench")
-        axes.semilogx(frequencies, rejection, "o-", label=corner)
+        if len(rejection) != len(frequencies) + 1:
+            raise DatasheetError(f"{len(rejection)} ripple figures at {corner}, "
+                                 f"{len(frequencies)} tones and the square in the bench")
+        line, = axes.semilogx(frequencies, rejection[:-1], "o-", label=f"{corner}, sine")
+        axes.semilogx([square], [rejection[-1]], "s", color=line.get_color(), label=f"{corner}, square")
     axes.axhline(26, color="black", linestyle="--", linewidth=1, label="limit 26 dB")
     axes.set_xlabel("ripple frequency (Hz)")
     axes.set_ylabel("rejection (dB)")
@@ -568,7 +580,7 @@ Firing rate against input current. The dots are the transistor neuron with the c
 
 ![rate](datasheet_rate.png)
 
-Ripple rejection against frequency, 100 mV peak on vdd, at the three corners (run "neuron", bench `ripple`).
+Ripple rejection against frequency, 100 mV peak on vdd, at the three corners, with the 30 kHz square wave of 2 ns edges as a square marker (run "neuron", bench `ripple`, on the extracted tile).
 
 ![ripple](datasheet_ripple.png)
 

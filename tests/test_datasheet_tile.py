@@ -37,3 +37,19 @@ def test_the_table_names_a_rail_by_its_edge_and_width():
     assert "| vss | bottom, whole width | met1 |" in text
     assert "| spike | top | met3 | 4.000 | 4.500 |" in text
     assert "80 um2, against 50 um2" in text
+
+
+def ripple_values(count):
+    return {"ripple_rejection": [(corner, 30.0 + index, "configured")
+                                 for corner in datasheet.CORNERS for index in range(count)]}
+
+
+def test_the_ripple_plot_takes_ten_tones_and_the_square(tmp_path):
+    datasheet.plot_ripple(tmp_path / "ripple.png", ripple_values(11))
+    assert (tmp_path / "ripple.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("count", [10, 12])
+def test_the_ripple_plot_refuses_another_count(tmp_path, count):
+    with pytest.raises(datasheet.DatasheetError, match="ripple figures"):
+        datasheet.plot_ripple(tmp_path / "ripple.png", ripple_values(count))
