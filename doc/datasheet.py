@@ -371,15 +371,19 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def source(name, netlist):
-    if name.startswith("model"):
-        return "model against the extracted core"
-    if name.startswith("logic_route") or name.startswith("logic_setup") or name.startswith("logic_hold"):
-        return "routed netlist"
-    if name.startswith("logic"):
+def source(row, netlist, run_name):
+    """What a row's figure was simulated on, from the bench that prints it and the run."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model bench, extracted tile and blocks"
+    if bench in ("loop", "leak_tempco", "trim"):
+        return "extracted blocks"
+    if bench in ("logic", "reset"):
         return "RTL"
+    if bench == "flow":
+        return "routed netlist"
     if netlist in ("layout", "configured"):
-        return "extracted layout"
+        return "extracted tile" if run_name in ("neuron", TILE) else "extracted block"
     return "schematic"
 
 
@@ -404,7 +408,7 @@ def electrical_rows(config, folder, run_name):
         lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
             row["about"], limit_text(row), fmt(min(numbers)),
             ", ".join(fmt(value) for value in typical), fmt(max(numbers)),
-            row.get("unit", ""), source(row["name"], found[0][2]), run_name, tabled["Status"]))
+            row.get("unit", ""), source(row, found[0][2], run_name), run_name, tabled["Status"]))
     return lines
 
 

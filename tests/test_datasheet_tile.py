@@ -53,3 +53,16 @@ def test_the_ripple_plot_takes_ten_tones_and_the_square(tmp_path):
 def test_the_ripple_plot_refuses_another_count(tmp_path, count):
     with pytest.raises(datasheet.DatasheetError, match="ripple figures"):
         datasheet.plot_ripple(tmp_path / "ripple.png", ripple_values(count))
+
+
+@pytest.mark.parametrize("figure, run, expected", [
+    ("ripple.rejection_db", "neuron", "extracted tile"),
+    ("ripple.rejection_db", "lif_neuron", "extracted tile"),
+    ("loop.phase_margin_deg", "neuron", "extracted blocks"),
+    ("trim.tau_us", "neuron", "extracted blocks"),
+    ("model.rate_error_pct", "neuron", "model bench, extracted tile and blocks"),
+    ("delay.delay_ns", "threshold_comparator", "extracted block"),
+    ("flow.hold_slack_ns", "neuron", "routed netlist"),
+])
+def test_each_row_names_what_it_was_simulated_on(figure, run, expected):
+    assert datasheet.source({"figure": figure}, "configured", run) == expected
