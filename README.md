@@ -60,7 +60,7 @@ The resting offset's stretch row (8 mV) was met on the leaves (-4.99 to 7.41 mV 
 
 The trim reaches 1.0 us at ss_cold only with its top code 31, so it has no range left there for mismatch (note Leak trim). `make trim` covers tt alone.
 
-`signoff/pending` lists what is not met or not built: the tile's area (below), the resting offset's stretch row on the tile, the datasheet until it is regenerated and the conductance-based synaptic input of a later release. Every row of the specification's table is met at every corner, and the stretch row for the ripple's rate shift too. Five planted faults are caught in CI: the input mirror in regular VT (input_pin_headroom), the one-shot's bias at four units (model_refractory), the sequencer's window one cycle short and the trim register reset to mid-scale (both logic_bench), and the comparator's mirror via left out (LVS). The two circuit faults are patched into the blocks' layout scripts too, and their build redraws the tile.
+`signoff/pending` lists what is not met or not built: the tile's area (below), the resting offset's stretch row on the tile and the conductance-based synaptic input of a later release. `doc/datasheet.md` was written by `make datasheet` from runs on commit 8499f85 (a fresh clone of 2f08925 with the trim record of `make trim` committed on top), with the trim sweep at three corners, the model at three corners, where the trimmed comparison gave -0.34 to -3.08 % at ss_cold (code 31) and -0.89 to -4.40 % at ff_hot (code 6), and the tile's pin map. `make bist` was not rerun. Every row of the specification's table is met at every corner, and the stretch row for the ripple's rate shift too. Five planted faults are caught in CI: the input mirror in regular VT (input_pin_headroom), the one-shot's bias at four units (model_refractory), the sequencer's window one cycle short and the trim register reset to mid-scale (both logic_bench), and the comparator's mirror via left out (LVS). The two circuit faults are patched into the blocks' layout scripts too, and their build redraws the tile.
 
 ## Leak trim
 

@@ -2,7 +2,7 @@
 
 allquietneuron is a leaky integrate-and-fire neuron on SKY130 with a 1 us membrane time constant. Input current charges a 2 pF MIM membrane, a degenerated OTA of 2 uS leaks it back to E_leak, and when the membrane crosses V_thr a one-shot holds it at V_reset for the refractory period and drives spike for exactly that long. A test mode switches on an internal 2 uA current so that the production tester can count spikes over a fixed window.
 
-This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit 217b6fa: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/CELL.toml` for the three drawn blocks (runs named after the block), and the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"). The core blocks (leak_ota, threshold_comparator, refractory_oneshot) are simulated from their extracted layouts. The bias mirror and the membrane are still schematics with estimated wire loads.
+This file is written by `make datasheet` (`doc/datasheet.py`). Every figure comes from sign-off runs on commit 8499f85: `signoff run signoff/neuron.toml` (run "neuron"), `signoff run signoff/lif_neuron.toml` for the drawn tile (run "lif_neuron"), `signoff run signoff/CELL.toml` for the five drawn blocks (runs named after the block), the model bench at each corner through `signoff sim signoff/neuron.toml model --corner CORNER` (run "model"), and the trim sweep at each corner (run "trim sweep"). The spread of the trim over mismatch comes from the record of `make trim`, which names its own run. Every bench that places the whole neuron simulates the extracted tile, with the wiring between its blocks, and the block benches simulate each block's own extraction.
 
 ## Pins
 
@@ -16,6 +16,7 @@ This file is written by `make datasheet` (`doc/datasheet.py`). Every figure come
 | v_reset | input voltage | 0.8 V | reset level, ground-referenced |
 | test_en | input, logic | 0 or vdd | high switches on the internal 2 uA test current |
 | spike | output, logic | 0 or vdd | high for the refractory period after each firing, 0.3 us or more |
+| leak_trim[4:0] | input, logic | 0 or vdd | leak trim code from the trim register, 22 untrimmed (see Leak trim) |
 
 ## Operating conditions
 
@@ -27,39 +28,45 @@ This file is written by `make datasheet` (`doc/datasheet.py`). Every figure come
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners. Typ is the tt value, or the values at tt where a bench prints more than one. For a row judged on mismatch samples, min and max are the mean minus and plus 3 sigma at tt. The status is the one that the run printed. signoff calls the neuron's figures "on the schematic" because the bias mirror and the membrane are schematics.
+Min and max are taken over the three corners. Typ is the tt value, or the values at tt where a bench prints more than one. For a row judged on mismatch samples, min and max are the mean minus and plus 3 sigma at tt. The status is the one that the run printed.
 
 | Parameter | Limit | Min | Typ | Max | Unit | From | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| firing rate of the whole neuron at 2 uA input, every block as transistors | min 0.3125, max 1.5625 | 1.00 | 1.00 | 1.00 | MHz | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| firing rate of the whole neuron at 2 uA input, every block as transistors, every corner | min 0.3125, max 1.5625 | 0.856 | 1.00 | 1.20 | MHz | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| decay of a 50 mV step about E_leak at 0.5 uA leak bias, rising and falling, extracted transistors | min 0.6, max 1.6 | 0.780 | 0.960, 0.950 | 1.18 | us | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| resting potential against 100 mV peak supply ripple from 10 kHz to 10 MHz, extracted transistors | min 26 | 30.9 | 38.9, 38.7, 37.1, 34.3, 31.6, 30.9, 33.2, 34.8, 35.1, 35.1 | 41.0 | dB | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| V_rest minus E_leak, untrimmed, schematic mismatch | min -15, max 15 | -4.61 |  | 6.71 | mV | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| time the membrane is held at V_reset after each spike, extracted transistors | min 0.3, max 0.8 | 0.420 | 0.526 | 0.643 | us | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| spikes counted over 256 cycles of 10 MHz with the 2 uA test current, transistors with the sequencer | min 8, max 40 | 22.0 | 26.0 | 31.0 |  | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| mean VDD current at rest and while firing, excluding input and test currents | max 30 | 7.83 | 7.83, 8.57 | 8.57 | uA | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| model firing rate against extracted transistors at 1, 2 and 4 uA input | min -10, max 10 | -2.63 | -1.11, -1.07, -2.63 | -1.07 | % | model against the extracted core | neuron | met on the schematic |
-| leak OTA in its follower loop with the membrane as load | min 60 | 82.6 | 84.0 | 85.3 | deg | extracted core, schematic bias and membrane | neuron | met on the schematic |
+| firing rate of the whole neuron at 2 uA input, every block as transistors | min 0.3125, max 1.5625 | 0.967 | 0.967 | 0.967 | MHz | extracted tile | neuron | met |
+| firing rate of the whole neuron at 2 uA input, every block as transistors, every corner | min 0.3125, max 1.5625 | 0.835 | 0.967 | 1.14 | MHz | extracted tile | neuron | met |
+| decay of a 50 mV step about E_leak at 0.5 uA leak bias, rising and falling, extracted transistors | min 0.6, max 1.6 | 0.817 | 1.01, 0.996 | 1.25 | us | extracted tile | neuron | met |
+| resting potential against 100 mV peak supply ripple from 10 kHz to 10 MHz, extracted transistors | min 26 | 28.4 | 38.8, 38.5, 36.7, 33.9, 31.5, 31.3, 34.2, 34.7, 34.4, 34.6, 28.7 | 39.8 | dB | extracted tile | neuron | met |
+| V_rest minus E_leak, untrimmed, schematic mismatch | min -15, max 15 | -5.63 |  | 8.49 | mV | extracted tile | neuron | met |
+| time the membrane is held at V_reset after each spike, extracted transistors | min 0.3, max 0.8 | 0.437 | 0.537 | 0.641 | us | extracted tile | neuron | met |
+| spikes counted over 256 cycles of 10 MHz with the 2 uA test current, transistors with the sequencer | min 8, max 40 | 21.0 | 25.0 | 29.0 |  | extracted tile | neuron | met |
+| mean VDD current at rest and while firing, excluding input and test currents | max 30 | 11.0 | 11.0, 11.8 | 11.8 | uA | extracted tile | neuron | met |
+| model firing rate against extracted transistors at 1, 2 and 4 uA input | min -10, max 10 | -3.79 | -0.901, -1.63, -3.79 | -0.901 | % | model bench, extracted tile and blocks | neuron | met |
+| leak OTA in its follower loop with the membrane as load | min 60 | 81.4 | 84.2, 82.7 | 85.5 | deg | extracted blocks | neuron | met |
 | self-checking bench of the sequencer around the real-number model | max 0 | 0 | 0 | 0 |  | RTL | neuron | met |
 | outputs left unknown after reset in Icarus | max 0 | 0 | 0 | 0 |  | RTL | neuron | met |
 | violations left after routing in the kit's stock OpenROAD flow | max 0 | 0 | 0 | 0 |  | routed netlist | neuron | met |
-| worst setup slack at the slow corner with a 5% derate | min 0 | 95.9 | 95.9 | 95.9 | ns | routed netlist | neuron | met |
-| worst hold slack at the fast corner with a 5% derate | min 0 | 0.164 | 0.164 | 0.164 | ns | routed netlist | neuron | met |
-| firing-rate shift under 100 mV ripple at 1 MHz, 1 uA input, extracted transistors | min -1, max 1 | -0.0062 | 0.0011 | 0.0298 | % | extracted core, schematic bias and membrane | neuron | met on the schematic (stretch) |
-| V_rest minus E_leak, untrimmed, schematic mismatch | min -8, max 8 | -4.61 |  | 6.71 | mV | extracted core, schematic bias and membrane | neuron | met on the schematic (stretch) |
-| V_rest minus E_leak in the neuron bench before the input starts, nominal devices | min -50, max 50 | -1.76 | 1.21 | 5.31 | mV | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| peak of vmem above V_reset while held, 4 uA input, static rail 100 mV below the corner's | max 20 | 0.464 | 0.818 | 18.2 | mV | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| iin pin voltage at 4 uA input, static rail 100 mV below the corner's | min 0.4 | 0.706 | 0.998 | 1.33 | V | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| refractory period that the model takes from the one-shot's block bench, extracted core | min 0.3, max 0.8 | 0.553 | 0.553 | 0.553 | us | model against the extracted core | neuron | met on the schematic |
-| leak bench with res_xhigh_po's tc1 and tc2 applied to the leak OTA's resistors at the corner's temperature | min 0.6, max 1.6 | 0.710 | 0.957, 0.947 | 1.24 | us | extracted core, schematic bias and membrane | neuron | met on the schematic |
-| the leak OTA alone as a follower into a 2 pF cap_mim_m3_1 at 0.5 uA bias, decay of a 50 mV step of E_leak, rising and falling, extracted | min 0.6, max 1.6 | 0.770 | 0.949, 0.939 | 1.17 | us | extracted layout | leak_ota | met |
-| from a 1 V/us ramp crossing V_thr of 1.2 V to out at half VDD, loaded by the one-shot's fire input, extracted | min 0, max 30 | 14.3 | 15.2 | 15.5 | ns | extracted layout | threshold_comparator | met |
-| width of spike after a fire pulse, the one-shot alone holding a 2 pF cap_mim_m3_1 membrane at V_reset, extracted | min 0.3, max 0.8 | 0.434 | 0.537 | 0.655 | us | extracted layout | refractory_oneshot | met |
+| worst setup slack at the slow corner with a 5% derate | min 0 | 96.1 | 96.1 | 96.1 | ns | routed netlist | neuron | met |
+| worst hold slack at the fast corner with a 5% derate | min 0 | 0.163 | 0.163 | 0.163 | ns | routed netlist | neuron | met |
+| firing-rate shift under 100 mV ripple at 1 MHz, 1 uA input, extracted transistors | min -1, max 1 | -0.0160 | -0.0160 | 0.0162 | % | extracted tile | neuron | met (stretch) |
+| V_rest minus E_leak, untrimmed, schematic mismatch | min -8, max 8 | -5.63 |  | 8.49 | mV | extracted tile | neuron | missed (stretch) |
+| V_rest minus E_leak in the neuron bench before the input starts, nominal devices | min -50, max 50 | -1.76 | 1.21 | 4.98 | mV | extracted tile | neuron | met |
+| peak of vmem above V_reset while held, 4 uA input, static rail 100 mV below the corner's | max 20 | 0.467 | 0.820 | 18.2 | mV | extracted tile | neuron | met |
+| iin pin voltage at 4 uA input, static rail 100 mV below the corner's | min 0.4 | 0.706 | 0.998 | 1.33 | V | extracted tile | neuron | met |
+| refractory period that the model takes from the one-shot's block bench, extracted core | min 0.3, max 0.8 | 0.573 | 0.573 | 0.573 | us | model bench, extracted tile and blocks | neuron | met |
+| model firing rate against extracted transistors at 1, 2 and 4 uA input, both at the trim code that the search picks | min -10, max 10 | -3.79 | -0.901, -1.63, -3.79 | -0.901 | % | model bench, extracted tile and blocks | neuron | met |
+| leak bench with res_xhigh_po's tc1 and tc2 applied to the leak OTA's resistors at the corner's temperature | min 0.6, max 1.6 | 0.744 | 1.00, 0.989 | 1.30 | us | extracted blocks | neuron | met |
+| leak tau at the trim code nearest 1.0 us, rising and falling, res_xhigh_po's tc1 and tc2 applied at the corner's temperature | min 0.95, max 1.05 | 0.987 | 1.00, 0.989 | 1.00 | us | extracted blocks | neuron | met |
+| resting potential against 100 mV peak supply ripple from 10 kHz to 10 MHz, the whole tile extracted | min 26 | 28.4 | 38.8, 38.5, 36.7, 33.9, 31.5, 31.3, 34.2, 34.7, 34.4, 34.6, 28.7 | 39.8 | dB | extracted tile | lif_neuron | met |
+| leak bias from the bias mirror alone, iref 0.5 uA through 1 GOhm, every output into its next stage's diode, extracted | min 0.475, max 0.525 | 0.500 | 0.501 | 0.504 | uA | extracted block | bias_mirror | met |
+| the leak OTA alone as a follower into a 2 pF cap_mim_m3_1 at 0.5 uA bias, decay of a 50 mV step of E_leak, rising and falling, extracted | min 0.6, max 1.6 | 0.769 | 0.948, 0.938 | 1.18 | us | extracted block | leak_ota | met |
+| test current into vmem from the membrane alone, test_en high through a kit buffer, itest sunk by 2 uA, vmem held at 0.8 V and at 1.2 V, extracted | min 1.8, max 2.2 | 1.93 | 2.04, 1.99 | 2.10 | uA | extracted block | membrane | met |
+| excess charge on vmem at each edge of test_en (on, then off) over the membrane's own capacitance, vmem held at 0.9 V, itest sunk by an NMOS mirror, test_en through a kit buffer, extracted | min -10, max 10 | -0.156 | -0.0608, 0.0983 | 0.121 | mV | extracted block | membrane | met |
+| from a 1 V/us ramp crossing V_thr of 1.2 V to out at half VDD, loaded by the one-shot's fire input, extracted | min 0, max 30 | 16.4 | 18.1 | 19.3 | ns | extracted block | threshold_comparator | met |
+| width of spike after a fire pulse, the one-shot alone holding a 2 pF cap_mim_m3_1 membrane at V_reset, extracted | min 0.3, max 0.8 | 0.455 | 0.555 | 0.662 | us | extracted block | refractory_oneshot | met |
 
 ## Input drive
 
-iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about a PMOS threshold below vdd, following vdd. Whatever drives it must be a transistor sink or have an output resistance of 1 GOhm or more, because a lower resistance draws current at rest and passes supply ripple onto the membrane. Even 1 GOhm draws about 1 nA, which shifts the resting potential by about 0.5 mV against the 2 uS leak (a hand estimate, not a run). At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (run "neuron", bench `reset_hold`), so a one-transistor sink keeps at least 0.4 V of headroom. The rheobase, the smallest input that fires the neuron, is 0.497 uA at tt, 0.495 uA at ss_cold and 0.490 uA at ff_hot on the transistors (run "model", from a slow input ramp).
+iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about a PMOS threshold below vdd, following vdd. Whatever drives it must be a transistor sink or have an output resistance of 1 GOhm or more, because a lower resistance draws current at rest and passes supply ripple onto the membrane. Even 1 GOhm draws about 1 nA, which shifts the resting potential by about 0.5 mV against the 2 uS leak (a hand estimate, not a run). At 4 uA with the rail 100 mV below the corner's, the pin sits at 1.00 V at tt, 0.71 V at ss_cold and 1.33 V at ff_hot (run "neuron", bench `reset_hold`), so a one-transistor sink keeps at least 0.4 V of headroom. The rheobase, the smallest input that fires the neuron, is 0.498 uA at tt, 0.493 uA at ss_cold and 0.492 uA at ff_hot on the transistors (run "model", from a slow input ramp).
 
 ## Test mode
 
@@ -68,7 +75,80 @@ iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about 
 3. After 256 clocks, busy falls and done rises. count[7:0] holds the number of spike rising edges seen in the window.
 4. Pass when the count is 8 to 40.
 
-The counts on the transistors with the sequencer in ngspice were 26 at tt, 22 at ss_cold and 31 at ff_hot (run "neuron", bench `testmode`). `make bist` runs the same test at the three corners and prints each count with its verdict.
+The counts on the transistors with the sequencer in ngspice were 25 at tt, 21 at ss_cold and 29 at ff_hot (run "neuron", bench `testmode`). `make bist` runs the same test at the three corners and prints each count with its verdict.
+
+## Leak trim
+
+leak_trim[4:0] sets the degeneration of the leak OTA, and with it tau, for each neuron. A higher code takes resistance out and gives a shorter tau. Code 22 gives the untrimmed resistance, and every other figure of this datasheet is taken at that code. The sweep below runs the leak step of the `leak` bench at every code, with the temperature coefficient of the res_xhigh_po resistors put back at the corner's temperature, because the kit's ngspice model drops it (run "trim sweep", `signoff sim signoff/design/trim_sweep.toml sweep --corner CORNER`). Where one tau is given, it is the mean of the rising and falling settling.
+
+| Corner | Code 0 (us) | Code 22 (us) | Code 31 (us) | Code nearest 1.0 us | Its tau, rising and falling (us) |
+|---|---|---|---|---|---|
+| tt | 1.541 | 0.995 | 0.778 | 22 | 1.000, 0.989 |
+| ss_cold | 2.053 | 1.297 | 0.994 | 31 | 1.001, 0.987 |
+| ff_hot | 1.094 | 0.747 | 0.612 | 6 | 1.003, 0.994 |
+
+![trim](trim_tau_code.png)
+
+### Finding the code
+
+The code is found for each neuron with the search that the `trim` bench of the neuron runs. tau is read from the membrane's settling after E_leak steps by 50 mV, from 0.875 to 0.925 V and back, each level held 20 us. The time from 20% to 80% of the settling, divided by ln 4, is tau, and the search uses the mean of the rising and falling tau.
+
+1. Measure tau at code 0, at code 31 and at the untrimmed code 22.
+2. Draw a straight line through the taus at codes 0 and 31, and take the code where it meets 1.0 us, rounded to the nearest code and kept within 0 to 31.
+3. Measure tau at that code and at the codes on either side of it.
+4. Of all the codes measured, choose the one whose tau lies nearest 1.0 us. On a tie the lower code is chosen.
+
+At tt, for example, the sweep gives 1.541 us at code 0 and 0.778 us at code 31, so the line meets 1.0 us at code 22.0 and the search measures codes 21, 22, 23. The line serves because each step takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code. Note that vmem is not a pin of the neuron, and the benches read it inside the circuit, so a tester needs its own way to observe the settling.
+
+### Spread over mismatch
+
+`make trim` ran the search on 30 mismatch draws at tt (`signoff sim -j 6 signoff/neuron.toml trim --corner tt --samples 30`, commit 2f08925, 2026-12-25 16:58 UTC, 6.7 min). Before is tau at the untrimmed code and after is tau at the chosen code.
+
+| tau | Mean (us) | 3 sigma (us) | Mean minus and plus 3 sigma (us) |
+|---|---|---|---|
+| untrimmed, code 22 | 0.9931 | 0.0556 | 0.9375 to 1.0488 |
+| trimmed | 0.9981 | 0.0219 | 0.9762 to 1.0200 |
+
+The search chose code 20 on 1 draw, 21 on 9 draws, 22 on 16 draws, 23 on 3 draws, 24 on 1 draw. Every trimmed draw lies within 0.95 to 1.05 us, rising and falling.
+
+### Writing the code
+
+From the note Leak trim register:
+
+The times below are taken against the rising edge of clk at the block's clk pin, on the routed block from `signoff sim signoff/neuron.toml flow` on commit f1013b1 (`flow/corner.tcl` prints them after the slacks). They include the SDC's clock uncertainty (0.2 ns for setup, 0.05 ns for hold) and the 5% derate. Setup is how long before the edge trim_write and trim_data must be stable, and hold how long after it they must stay. A negative hold means the input may move before the edge. Each figure is the worst of the pins named.
+
+| Parameter | slow (ss, 1.60 V, 100 C, max RC) | fast (ff, 1.95 V, -40 C, min RC) |
+|---|---|---|
+| Setup, trim_write | 1.47 ns | 0.57 ns |
+| Setup, trim_data[4:0] | 0.95 ns | 0.37 ns |
+| Hold, trim_write | -0.47 ns | -0.12 ns |
+| Hold, trim_data[4:0] | -0.11 ns | 0.020 ns |
+| leak_trim after the edge | 1.47 to 2.09 ns | 0.51 to 0.67 ns |
+
+The window is therefore 1.47 ns before the edge to 0.02 ns after it, far inside the 50 ns that a tester gets by changing its inputs on the falling edge. In the flow the SDC budgets trim_write and trim_data as coming from a register of the test controller on the same clock tree, arriving 0.2 to 1.0 ns after the clock reaches the block's registers, like start. The same run gave 0 route violations, 96.13 ns of setup slack at slow and 0.163 ns of hold slack at fast for the whole block, and 96.18 ns of recovery and 0.54 ns of removal slack on the release of rst_n. leak_trim has no capturing register and is held to the SDC's output budget all the same.
+
+## Tile
+
+The neuron is drawn as one tile, `lif_neuron`, of 140.98 x 111.83 um (15766 um2, against 9881 um2 for the five blocks' own boxes; run "lif_neuron"). The vdd rail runs along the top edge and the vss rail along the bottom edge, each over the whole width on metal1, so tiles abut in a row at a pitch of 140.98 um and share their rails. Every signal pin lies on the top or bottom edge, so an abutting tile touches rails only. The LEF (`build/layout/lif_neuron.lef`, written by Magic) is CLASS BLOCK with everything that is not a pin under OBS. Positions are from the tile's lower left corner.
+
+| Pin | Edge | Layer | From x (um) | To x (um) |
+|---|---|---|---|---|
+| vdd | top, whole width | met1 | 0.000 | 140.980 |
+| vss | bottom, whole width | met1 | 0.000 | 140.980 |
+| iref | top | met3 | 89.615 | 90.115 |
+| iin | bottom | met2 | 3.100 | 3.500 |
+| e_leak | bottom | met3 | 71.095 | 71.595 |
+| v_thr | top | met3 | 57.115 | 57.615 |
+| v_reset | top | met3 | 46.250 | 46.750 |
+| test_en | bottom | met2 | 54.300 | 54.700 |
+| spike | top | met3 | 45.245 | 45.745 |
+| leak_trim[4] | bottom | met3 | 89.195 | 89.495 |
+| leak_trim[3] | bottom | met3 | 93.795 | 94.095 |
+| leak_trim[2] | bottom | met3 | 102.695 | 102.995 |
+| leak_trim[1] | bottom | met3 | 96.795 | 97.095 |
+| leak_trim[0] | bottom | met3 | 99.820 | 100.120 |
+
+![lif_neuron](layout_lif_neuron.png)
 
 ## Plots
 
@@ -76,7 +156,7 @@ Firing rate against input current. The dots are the transistor neuron with the c
 
 ![rate](datasheet_rate.png)
 
-Ripple rejection against frequency, 100 mV peak on vdd, at the three corners (run "neuron", bench `ripple`).
+Ripple rejection against frequency, 100 mV peak on vdd, at the three corners, with the 30 kHz square wave of 2 ns edges as a square marker (run "neuron", bench `ripple`, on the extracted tile).
 
 ![ripple](datasheet_ripple.png)
 
@@ -84,8 +164,10 @@ Step response of the membrane at tt, E_leak stepped from 0.875 to 0.925 V (run "
 
 ![step](datasheet_step.png)
 
-Layouts of the drawn core (written by `make core`).
+Layouts of the five drawn blocks (written by `make core`).
 
+![bias_mirror](layout_bias_mirror.png)
 ![leak_ota](layout_leak_ota.png)
+![membrane](layout_membrane.png)
 ![threshold_comparator](layout_threshold_comparator.png)
 ![refractory_oneshot](layout_refractory_oneshot.png)
