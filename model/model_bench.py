@@ -391,8 +391,10 @@ def main():
 
         # Model and transistors at the same inputs
         model = Model(folder)
+        rates = {}
         for index, current_in in enumerate((*RATE_INPUTS, LOW_INPUT)):
             transistor, predicted = step_rate(simulator, model, untrimmed, current_in, f"rate_{index}")
+            rates[current_in] = transistor, predicted
             error = error_pct(predicted, transistor)
             print(f"rate_transistor_mhz_{rate_label(current_in)} = {transistor * 1e-6:.5g}")
             print(f"rate_model_mhz_{rate_label(current_in)} = {predicted * 1e-6:.5g}")
@@ -420,7 +422,11 @@ def main():
             raise BenchError(f"trim search: {error}")
         print(f"trim_code = {code}")
 
-        trimmed = Blocks(simulator, code, i_test, mirror_gain, v_trip, "_trimmed")
+        # At the untrimmed code the benches and rate runs above are the trimmed ones too
+        if code == untrimmed:
+            trimmed = blocks
+        else:
+            trimmed = Blocks(simulator, code, i_test, mirror_gain, v_trip, "_trimmed")
         trimmed.write(folder / "model_parameters_trimmed.txt", corner)
         print(f"gm_trimmed_us = {trimmed.gm * 1e6:.5g}")
         for tau in trimmed.taus:
@@ -428,9 +434,12 @@ def main():
         print(f"t_delay_trimmed_ns = {trimmed.t_delay * 1e9:.5g}")
         print(f"t_refractory_trimmed_us = {trimmed.t_refractory * 1e6:.5g}")
 
-        model = Model(folder, "model_parameters_trimmed.txt")
-        for index, current_in in enumerate(RATE_INPUTS):
-            transistor, predicted = step_rate(simulator, model, code, current_in, f"rate_trimmed_{index}")
+        if code != untrimmed:
+            model = Model(folder, "model_parameters_trimmed.txt")
+            for index, current_in in enumerate(RATE_INPUTS):
+                rates[current_in] = step_rate(simulator, model, code, current_in, f"rate_trimmed_{index}")
+        for current_in in RATE_INPUTS:
+            transistor, predicted = rates[current_in]
             print(f"rate_transistor_trimmed_mhz_{rate_label(current_in)} = {transistor * 1e-6:.5g}")
             print(f"rate_model_trimmed_mhz_{rate_label(current_in)} = {predicted * 1e-6:.5g}")
             print(f"rate_error_trimmed_pct = {error_pct(predicted, transistor):.4g}")

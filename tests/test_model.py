@@ -379,6 +379,24 @@ def test_whole_bench_on_the_stand_ins(tmp_path, monkeypatch, capsys):
         assert len(model_bench.read_columns(tmp_path / f"{name}.dat", 2)) > 10
 
 
+def test_the_untrimmed_code_reuses_its_own_runs(tmp_path, monkeypatch, capsys):
+    need("ngspice")
+    need("iverilog")
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit\n")
+    environment(monkeypatch, tmp_path, header, CASES / "model_standin_cells.spice")
+    monkeypatch.setattr(trim, "search", lambda folder, header, vdd, temperature: (1.0, {22: (1.0, 1.0)}, 22))
+    assert model_bench.main() == 0
+    out = capsys.readouterr().out
+
+    assert model_bench.figures(out, "trim_code", 1) == [22]
+    assert model_bench.figures(out, "rate_error_trimmed_pct", 3) == model_bench.figures(out, "rate_error_pct", 3)
+    assert model_bench.figures(out, "gm_trimmed_us", 1) == model_bench.figures(out, "gm_us", 1)
+    assert "trim_code 22" in (tmp_path / "model_parameters_trimmed.txt").read_text().splitlines()
+    assert not (tmp_path / "sweep_trimmed.sp").exists()
+    assert not (tmp_path / "rate_trimmed_0.sp").exists()
+
+
 def test_bench_exits_nonzero_when_the_search_fails(tmp_path, monkeypatch, capsys):
     need("ngspice")
     need("iverilog")
