@@ -21,7 +21,7 @@ Via stacks beside the pin
 -------------------------
 
 With the pins read right, ``signoff run signoff/lif_neuron.toml --only
-drc,lvs,lef`` failed LVS on irefr and ileak, whose two halves were left apart,
+drc,lvs,lef`` on the draft before commit e3d8013 failed LVS on irefr and ileak, whose two halves were left apart,
 and DRC on a metal1 spacing at the leak OTA's inp. Three stacks had been put
 beside their pins, on metal1 that the merged outline of the block showed as
 one piece: the one-shot's ibias stack landed on the strip next to the ibias
