@@ -18,6 +18,10 @@ rtest test_en 0 1k
 xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
 xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 lif_neuron
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(xneuron.vmem)=0.875
+
 .control
 set num_threads=1
 save v(xneuron.vmem) v(spike) v(e_leak)
@@ -31,9 +35,15 @@ meas tran rest_high avg v(xneuron.vmem) from=24u to=25u
 meas tran rest_end avg v(xneuron.vmem) from=44u to=45u
 meas tran spike_peak max v(spike) from=1u to=45u
 
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
+
 * operating point check: xhigh_po can settle at a false point
 if (abs(rest_low - 0.875) > 0.05) | (abs(rest_high - 0.925) > 0.05) | (spike_peak > 0.8)
-  echo "leak: no proper rest, vmem $&rest_low $&rest_high V, spike peak $&spike_peak V"
+  echo "leak: no proper rest, vmem $&rest_low $&rest_high V, spike peak $&spike_peak V ($sample)"
   quit 1
 end
 

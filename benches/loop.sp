@@ -23,12 +23,21 @@ lbreak vmem inn 1T
 cinject inn inject 1T
 vinject inject 0 dc 0 ac 1
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(vmem)=0.9
+
 .control
 set num_threads=1
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
 op
 let rest_op = v(vmem)
 if abs(rest_op - 0.9) > 0.05
-  echo "loop: no proper rest, vmem $&rest_op V"
+  echo "loop: no proper rest, vmem $&rest_op V ($sample)"
   quit 1
 end
 
@@ -49,7 +58,7 @@ reset
 op
 let rest_top = v(vmem)
 if abs(rest_top - 0.9) > 0.05
-  echo "loop: no proper rest at code 31, vmem $&rest_top V"
+  echo "loop: no proper rest at code 31, vmem $&rest_top V ($sample)"
   quit 1
 end
 ac dec 40 1k 1g

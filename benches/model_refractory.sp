@@ -24,10 +24,23 @@ xleak vdd 0 ileak e_leak vmem vmem leak_trim4 leak_trim3 leak_trim2 leak_trim1 l
 xmembrane vdd 0 iin itest test_en vmem membrane
 xoneshot vdd 0 irefr fire vmem v_reset spike refractory_oneshot
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(vmem)={e_leak_level}
+
 .control
 set num_threads=1
-save v(vmem) v(spike) v(vdd)
+save v(vmem) v(e_leak) v(spike) v(vdd)
 tran 1n 2.5u
+
+* rest before the one-shot fires
+meas tran rest_check avg v(vmem) from=0 to=100n
+meas tran eleak_check avg v(e_leak) from=0 to=100n
+if abs(rest_check - eleak_check) > 0.05
+  echo "model_refractory: vmem at $&rest_check V as the run starts, not at rest"
+  quit 1
+end
+
 let half = v(vdd)[0] / 2
 meas tran spike_rise when v(spike)=$&half rise=1 from=0.9u
 meas tran spike_fall when v(spike)=$&half fall=1 from=0.9u

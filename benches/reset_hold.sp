@@ -18,10 +18,25 @@ rtest test_en 0 1k
 xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
 xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 lif_neuron
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(xneuron.vmem)=0.9
+
 .control
 set num_threads=1
 save v(xneuron.vmem) v(spike) v(v_reset) v(vdd) v(iin)
 tran 5n 8u
+
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
+meas tran rest_check avg v(xneuron.vmem) from=0 to=100n
+if abs(rest_check - 0.9) > 0.05
+  echo "reset_hold: vmem at $&rest_check V before the input starts, not at rest ($sample)"
+  quit 1
+end
 
 * second half of the third hold, once the gate has pulled vmem down.
 * spike must fall again, or it has stuck.

@@ -16,12 +16,28 @@ rtest test_en 0 1k
 xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
 xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 lif_neuron
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(xneuron.vmem)=0.9
+
 .control
 set num_threads=1
 save v(xneuron.vmem) v(e_leak) v(spike)
 
 * settle from the operating point for three time constants
 tran 10n 3u
+
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
+meas tran rest_check avg v(xneuron.vmem) from=0 to=100n
+if abs(rest_check - 0.9) > 0.05
+  echo "rest: vmem at $&rest_check V as the run starts, not at rest ($sample)"
+  quit 1
+end
+
 meas tran spike_peak max v(spike)
 if spike_peak > 0.8
   echo "rest: the neuron fired with no input"

@@ -24,16 +24,25 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 
 * admittance probe on vmem, used only in the AC runs
 iprobe 0 xneuron.vmem dc 0 ac 0
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(xneuron.vmem)=0.9
+
 .control
 set num_threads=1
 save v(xneuron.vmem) v(spike)
 
 * vmem to VDD coupling at 10 MHz, where the leak loop no longer acts.
 * c_par is Im(H * Y) / w, with H = vmem/vdd open and Y the admittance seen at vmem.
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
 op
 let rest_op = v(xneuron.vmem)
 if abs(rest_op - 0.9) > 0.05
-  echo "ripple: no proper rest, vmem $&rest_op V"
+  echo "ripple: no proper rest, vmem $&rest_op V ($sample)"
   quit 1
 end
 alter @vdd[acmag] = 1

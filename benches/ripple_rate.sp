@@ -18,12 +18,28 @@ rtest test_en 0 1k
 xtrim vdd 0 leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 bench_leak_trim code={leak_trim_code}
 xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 leak_trim2 leak_trim1 leak_trim0 lif_neuron
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(xneuron.vmem)=0.9
+
 .control
 set num_threads=1
-save v(spike) v(vdd)
+save v(spike) v(vdd) v(xneuron.vmem)
 
 * mean period over twenty spikes, from the third after the input starts
 tran 5n 45u
+
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
+meas tran rest_check avg v(xneuron.vmem) from=0 to=100n
+if abs(rest_check - 0.9) > 0.05
+  echo "ripple_rate: vmem at $&rest_check V before the input starts, not at rest ($sample)"
+  quit 1
+end
+
 meas tran quiet_edge_first when v(spike)=0.8 rise=3 from=2u
 meas tran quiet_edge_last when v(spike)=0.8 rise=23 from=2u
 let rate_quiet = 20 / (quiet_edge_last - quiet_edge_first)

@@ -28,6 +28,10 @@ vcomp_tail comp_tail 0 0.5
 xcomp_a vdd out comp_tail 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 xcomp_b vdd out comp_tail 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(out)=0.875
+
 .control
 set num_threads=1
 save v(vdd) v(ibias) v(inp) v(out) v(x1.tail)

@@ -17,10 +17,25 @@ xneuron vdd 0 iref iin e_leak v_thr v_reset test_en spike leak_trim4 leak_trim3 
 xtester clock rst_n start bench_tester
 xsequencer clock rst_n start spike test_en done count_value bench_sequencer
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(xneuron.vmem)=0.9
+
 .control
 set num_threads=1
-save v(clock) v(test_en) v(done) v(count_value)
+save v(clock) v(test_en) v(done) v(count_value) v(xneuron.vmem)
 tran 2n 26.6u
+
+* mismatch draws name their seed when they fail
+set sample = "nominal devices"
+if $?seed
+  set sample = "mismatch seed $seed"
+end
+meas tran rest_check avg v(xneuron.vmem) from=0 to=100n
+if abs(rest_check - 0.9) > 0.05
+  echo "testmode: vmem at $&rest_check V before the test window, not at rest ($sample)"
+  quit 1
+end
 
 * a window of 256 clocks, then count read once done has risen
 meas tran supply_level max v(clock)

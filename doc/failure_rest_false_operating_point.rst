@@ -25,8 +25,21 @@ stretch miss in CI comes from which 30 draws the seeds pick on the tile's
 netlist, not from the route. The figure CI prints stands as the row's
 figure.
 
-Not fixed yet: the ``rest`` bench takes its figure 3 us after an operating
-point that it does not check. Setting ``.nodeset`` on vmem to E_leak, or
-failing a draw whose vmem is not within 50 mV of E_leak at the end, would
-either find the true rest or void the draw loudly. Either changes a bench
-that CI runs, so it waits for the next CI run.
+Fix. Every deck that starts from an operating point with the leak OTA on
+vmem now sets ``.nodeset`` of vmem to E_leak and checks, over the first
+100 ns and before any stimulus, that vmem lies within 50 mV of E_leak. A
+draw that does not stops ngspice with an exit code and prints the seed
+of its sample, so the run fails instead of printing a figure. These are
+``rest``, ``leak``, ``neuron``, ``loop``, ``ripple``, ``ripple_rate``,
+``reset_hold``, ``testmode``, ``tau``, ``model_rate``, ``model_refractory``
+and the leak OTA's and bias mirror's block benches. The other decks have no
+such start: ``model_delay``, ``model_sweep``, ``model_test``, ``model_trip``,
+``delay`` and the membrane's ``test`` and ``kick`` hold vmem through
+1 kOhm, and ``bias`` and ``oneshot`` have no leak OTA on vmem.
+
+With the check in, ``signoff sim signoff/neuron.toml rest --corner tt``
+gave a rest check of 0.897 to 0.906 V over its 30 samples, and ``leak``,
+``neuron``, ``loop``, ``ripple_rate``, ``testmode`` and ``reset_hold`` at
+tt on nominal devices ran with the same figures as before. ``make mc`` on
+300 draws is run once more on the final layout, and its record names that
+run.

@@ -44,6 +44,10 @@ Vs_refr c_refr b_refr 0
 Vb_test b_test 0 {vdd-0.9}
 Vs_test c_test b_test 0
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(vmem)=0.9
+
 .control
 set num_threads=1
 op

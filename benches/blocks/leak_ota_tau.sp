@@ -27,6 +27,10 @@ XCmem4 vmem 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Vcomp_tail comp_tail 0 0.6
 Xcomp_input comp_tail vmem comp_tail 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* the xhigh_po chain can settle at a false operating point of many volts, so
+* the solver starts vmem at rest
+.nodeset v(vmem)=0.875
+
 .control
 set num_threads=1
 save v(vmem) v(e_leak) v(xleak.tail) v(xleak.mirror) v(xleak.source_p) v(ibias)
