@@ -26,16 +26,18 @@ netlist, not from the route. The figure CI prints stands as the row's
 figure.
 
 Fix. Every deck that starts from an operating point with the leak OTA on
-vmem now sets ``.nodeset`` of vmem to E_leak and checks, over the first
-100 ns and before any stimulus, that vmem lies within 50 mV of E_leak. A
-draw that does not stops ngspice with an exit code and prints the seed
-of its sample, so the run fails instead of printing a figure. These are
-``rest``, ``leak``, ``neuron``, ``loop``, ``ripple``, ``ripple_rate``,
-``reset_hold``, ``testmode``, ``tau``, ``model_rate``, ``model_refractory``
-and the leak OTA's and bias mirror's block benches. The other decks have no
-such start: ``model_delay``, ``model_sweep``, ``model_test``, ``model_trip``,
-``delay`` and the membrane's ``test`` and ``kick`` hold vmem through
-1 kOhm, and ``bias`` and ``oneshot`` have no leak OTA on vmem.
+vmem now sets ``.nodeset`` of vmem to E_leak and checks vmem before any
+stimulus. The neuron's benches (``rest``, ``leak``, ``neuron``, ``loop``,
+``ripple``, ``ripple_rate``, ``reset_hold``, ``testmode``, ``model_rate``
+and ``model_refractory``) average vmem over the first 100 ns and stop
+ngspice with an exit code when it lies more than 50 mV from E_leak,
+printing the seed of the sample where there is one. ``tau`` and the leak
+OTA's and bias mirror's block benches already held vmem to 20 mV or less
+in their operating point checks, and only gained the nodeset. The other
+decks have no such start: ``model_delay``, ``model_sweep``,
+``model_test``, ``model_trip``, ``delay`` and the membrane's ``test`` and
+``kick`` hold vmem through 1 kOhm, and ``bias`` and ``oneshot`` have no
+leak OTA on vmem.
 
 With the check in, ``signoff sim signoff/neuron.toml rest --corner tt``
 gave a rest check of 0.897 to 0.906 V over its 30 samples, and ``leak``,
