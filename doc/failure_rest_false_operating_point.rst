@@ -27,11 +27,12 @@ figure.
 
 Fix. Every deck that starts from an operating point with the leak OTA on
 vmem now sets ``.nodeset`` of vmem to E_leak and checks vmem before any
-stimulus. The neuron's benches (``rest``, ``leak``, ``neuron``, ``loop``,
-``ripple``, ``ripple_rate``, ``reset_hold``, ``testmode``, ``model_rate``
-and ``model_refractory``) average vmem over the first 100 ns and stop
-ngspice with an exit code when it lies more than 50 mV from E_leak,
-printing the seed of the sample where there is one. ``tau`` and the leak
+stimulus. The neuron's transient benches (``rest``, ``leak``, ``neuron``,
+``ripple_rate``, ``reset_hold``, ``testmode``, ``model_rate`` and
+``model_refractory``) average vmem over the first 100 ns, and ``loop``
+and ``ripple`` read it at their operating point. Each stops ngspice with
+an exit code when vmem lies more than 50 mV from E_leak, printing the
+seed of the sample where there is one. ``tau`` and the leak
 OTA's and bias mirror's block benches already held vmem to 20 mV or less
 in their operating point checks, and only gained the nodeset. The other
 decks have no such start: ``model_delay``, ``model_sweep``,
