@@ -94,27 +94,20 @@ corners: all
 mc: all
 	signoff sim signoff/neuron.toml rest --corner tt --samples 300
 
-# Trim search on 30 mismatch draws at tt, and the spread before and after in doc/trim_spread.txt.
+# Trim search on 30 mismatch draws at each corner of TRIM_CORNER, and the spread before and
+# after in doc/trim_spread.txt, one section a corner (a run at one corner replaces its own).
 # signoff runs the draws side by side on as many cores as -j gives it (every core by default).
-# The spread script reads the runs even when signoff fails, so that it names every failed draw.
-# A failed draw writes no record, and a draw trimmed outside 0.95 to 1.05 us fails the target.
+# signoff sim empties its folder at each run, so each corner's spread is read before the next
+# corner starts, and the spread script reads the runs even when signoff fails, so that it
+# names every failed draw. A failed draw writes no section, and a draw trimmed outside 0.95
+# to 1.05 us fails the target; every corner is run whatever the one before it gave.
 TRIM_SAMPLES := 30
 TRIM_CORES ?= 2
-TRIM_SIM = signoff sim -j $(TRIM_CORES) signoff/neuron.toml trim --corner tt --samples $(TRIM_SAMPLES)
+TRIM_CORNER ?= tt ss_cold ff_hot
+TRIM_SIM = signoff sim -j $(TRIM_CORES) signoff/neuron.toml trim --samples $(TRIM_SAMPLES) --corner
 
 trim: all
-	@mkdir -p build/trim
-	@{ echo "commit $$(git rev-parse --short HEAD)"; \
-	  echo "changed $$(git status --porcelain --untracked-files=no | wc -l)"; \
-	  echo "command $(TRIM_SIM)"; \
-	  echo "started $$(date +%s)"; } > build/trim/run.txt
-	@echo "$(TRIM_SIM)"; \
-	$(TRIM_SIM) > build/trim/signoff_sim.log 2>&1; status=$$?; \
-	echo "finished $$(date +%s)" >> build/trim/run.txt; \
-	cat build/trim/signoff_sim.log; \
-	$(PYTHON) benches/trim_spread.py --samples $(TRIM_SAMPLES) --notes build/trim/run.txt \
-	  --runs build/signoff/neuron.sim.trim/spec/trim --out doc/trim_spread.txt || exit 1; \
-	exit $$status
+	@failed=""; for corner in $(TRIM_CORNER); do 	  mkdir -p build/trim/$$corner; 	  { echo "commit $$(git rev-parse --short HEAD)"; 	    echo "changed $$(git status --porcelain --untracked-files=no | wc -l)"; 	    echo "command $(TRIM_SIM) $$corner"; 	    echo "started $$(date +%s)"; } > build/trim/$$corner/run.txt; 	  echo "$(TRIM_SIM) $$corner"; 	  $(TRIM_SIM) $$corner > build/trim/$$corner/signoff_sim.log 2>&1; status=$$?; 	  echo "finished $$(date +%s)" >> build/trim/$$corner/run.txt; 	  cat build/trim/$$corner/signoff_sim.log; 	  $(PYTHON) benches/trim_spread.py --corner $$corner --samples $(TRIM_SAMPLES) --notes build/trim/$$corner/run.txt 	    --runs build/signoff/neuron.sim.trim/spec/trim --out doc/trim_spread.txt || status=1; 	  [ $$status -eq 0 ] || failed="$$failed $$corner"; 	done; 	if [ -n "$$failed" ]; then echo "make trim failed at:$$failed"; exit 1; fi
 
 # Model parameters from the extracted core at typical, and the model against the transistors
 # at the untrimmed code and at the code that the trim search picks.

@@ -17,6 +17,8 @@ WINDOW_US = (0.95, 1.05)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 HEADER_KEYS = ("commit", "command", "date", "run time")
+TITLE = re.compile(r"^Leak trim over mismatch at (\S+), (\d+) draws$")
+CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 TABLE_HEADER = "sample  before_us  code  rise_us  fall_us  after_us"
 
 
@@ -217,6 +219,47 @@ def read_record(text):
     return header, draws
 
 
+def read_sections(text):
+    """Each corner's header and draws from a record of one or more corners, by corner."""
+    sections, current = {}, None
+    for line in text.splitlines():
+        match = TITLE.match(line)
+        if match:
+            corner = match.group(1)
+            if corner in sections:
+                raise ValueError(f"the record holds {corner} twice")
+            sections[corner] = [int(match.group(2)), [line]]
+            current = sections[corner]
+        elif current is None:
+            raise ValueError(f"the record starts with {line!r}, not a corner's title")
+        else:
+            current[1].append(line)
+    if not sections:
+        raise ValueError("the record holds no corner")
+    result = {}
+    for corner, (count, lines) in sections.items():
+        header, draws = read_record("\n".join(lines))
+        if len(draws) != count:
+            raise ValueError(f"{corner}: the title gives {count} draws and the table {len(draws)}")
+        result[corner] = (header, draws)
+    return result
+
+
+def corner_key(corner):
+    return (CORNER_ORDER.index(corner) if corner in CORNER_ORDER else len(CORNER_ORDER), corner)
+
+
+def record_with_section(old_text, corner, section):
+    """The record with one corner's section put in or replaced, the other corners kept as they were."""
+    texts = {}
+    if old_text is not None and old_text.strip():
+        read_sections(old_text)
+        for block in re.split(r"\n(?=Leak trim over mismatch at )", old_text.strip("\n")):
+            texts[TITLE.match(block.splitlines()[0]).group(1)] = block.rstrip("\n") + "\n"
+    texts[corner] = section
+    return "\n\n".join(texts[name].rstrip("\n") for name in sorted(texts, key=corner_key)) + "\n"
+
+
 def run_header(notes):
     started, finished = float(notes["started"]), float(notes["finished"])
     changed = int(notes["changed"])
@@ -252,10 +295,17 @@ def main(argv=None):
         return 1
 
     untrimmed = trim.untrimmed_code()
-    Path(args.out).write_text(record_text(draws, run_header(notes), args.corner, untrimmed))
+    out = Path(args.out)
+    section = record_text(draws, run_header(notes), args.corner, untrimmed)
+    try:
+        text = record_with_section(out.read_text() if out.exists() else None, args.corner, section)
+    except ValueError as error:
+        print(f"trim_spread: {out} is not a record that can take the {args.corner} section: {error}")
+        return 1
+    out.write_text(text)
     for line in summary_lines(draws, untrimmed):
         print(line)
-    print(f"wrote {args.out}")
+    print(f"wrote the {args.corner} section of {args.out}")
     return 0 if not summary(draws)["outside"] else 1
 
 

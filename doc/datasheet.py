@@ -178,12 +178,12 @@ def trim_sweep(path):
 
 
 def trim_record(path):
-    """The header and the spread of make trim's record."""
+    """Each corner's header and draws from make trim's record."""
     path = Path(path)
     if not path.exists():
         raise DatasheetError(f"no {path}: run make trim, which writes the spread over mismatch")
     try:
-        return trim_spread.read_record(path.read_text())
+        return trim_spread.read_sections(path.read_text())
     except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from None
 
@@ -423,8 +423,7 @@ def prediction_example(sweep):
 
 
 def trim_section(sweeps, record, register):
-    """The datasheet's Leak trim section: the sweep, the search, the spread over mismatch and the register."""
-    header, draws = record
+    """The datasheet's Leak trim section: the sweep, the search, the spread over mismatch at each corner and the register."""
     untrimmed = trim.untrimmed_code()
     top = trim.CODES - 1
     spans = ["| Corner | Code 0 (us) | Code {0} (us) | Code {1} (us) | Code nearest {2:.1f} us | Its tau, rising and falling (us) |"
@@ -435,18 +434,29 @@ def trim_section(sweeps, record, register):
         spans.append(f"| {corner} | {trim.mean_tau(sweep[0]):.3f} | {trim.mean_tau(sweep[untrimmed]):.3f} | "
                      f"{trim.mean_tau(sweep[top]):.3f} | {nearest} | {sweep[nearest][0]:.3f}, {sweep[nearest][1]:.3f} |")
 
-    result = trim_spread.summary(draws)
     low, high = trim_spread.WINDOW_US
-    spread = ["| tau | Mean (us) | 3 sigma (us) | Mean minus and plus 3 sigma (us) |", "|---|---|---|---|"]
-    for label, (mean, three_sigma) in ((f"untrimmed, code {untrimmed}", result["before"]), ("trimmed", result["after"])):
-        spread.append(f"| {label} | {mean:.4f} | {three_sigma:.4f} | {mean - three_sigma:.4f} to {mean + three_sigma:.4f} |")
-    codes = ", ".join(f"{code} on {count} draw{'s' * (count != 1)}" for code, count in result["codes"])
-    if result["outside"]:
-        outside = result["outside"]
-        names = ("Draw {} lies" if len(outside) == 1 else "Draws {} lie").format(", ".join(map(str, outside)))
-        verdict = f"{names} outside {low:g} to {high:g} us after the trim, rising or falling."
-    else:
-        verdict = f"Every trimmed draw lies within {low:g} to {high:g} us, rising and falling."
+    spread = ["| Corner | tau | Mean (us) | 3 sigma (us) | Mean minus and plus 3 sigma (us) | Codes chosen |",
+              "|---|---|---|---|---|---|"]
+    verdicts, runs = [], []
+    for corner in sorted(record, key=trim_spread.corner_key):
+        header, draws = record[corner]
+        result = trim_spread.summary(draws)
+        codes = ", ".join(f"{code} on {count}" for code, count in result["codes"])
+        for label, (mean, three_sigma) in ((f"untrimmed, code {untrimmed}", result["before"]), ("trimmed", result["after"])):
+            chosen = codes if label == "trimmed" else ""
+            spread.append(f"| {corner} | {label} | {mean:.4f} | {three_sigma:.4f} | "
+                          f"{mean - three_sigma:.4f} to {mean + three_sigma:.4f} | {chosen} |")
+        if result["outside"]:
+            outside = result["outside"]
+            names = ("draw {} lies" if len(outside) == 1 else "draws {} lie").format(", ".join(map(str, outside)))
+            verdicts.append(f"At {corner}, {names} outside {low:g} to {high:g} us after the trim, rising or falling.")
+        else:
+            verdicts.append(f"At {corner}, every trimmed draw lies within {low:g} to {high:g} us, rising and falling.")
+        runs.append(f"{len(draws)} draws at {corner} (`{header['command']}`, commit {header['commit']}, "
+                    f"{header['date']}, {header['run time']})")
+    missing = [corner for corner in CORNERS if corner not in record]
+    if missing:
+        verdicts.append(f"The record holds no run at {', '.join(missing)}.")
 
     return f"""## Leak trim
 
@@ -469,11 +479,11 @@ The code is found for each neuron with the search that the `trim` bench of the n
 
 ### Spread over mismatch
 
-`make trim` ran the search on {len(draws)} mismatch draws at tt (`{header['command']}`, commit {header['commit']}, {header['date']}, {header['run time']}). Before is tau at the untrimmed code and after is tau at the chosen code.
+`make trim` ran the search on {"; on ".join(runs)}. Before is tau at the untrimmed code and after is tau at the chosen code.
 
 {chr(10).join(spread)}
 
-The search chose code {codes}. {verdict}
+{" ".join(verdicts)}
 
 ### Writing the code
 

@@ -188,3 +188,62 @@ def test_a_figure_that_is_no_number_is_refused():
     text = case("trim_draw.log").replace("tau_us = 0.99333", "tau_us = none")
     with pytest.raises(ValueError, match="not finite"):
         trim_spread.read_draw(1, text)
+
+
+# A record of several corners
+
+def test_a_corner_run_adds_its_section_and_keeps_the_others(tmp_path):
+    out = tmp_path / "trim_spread.txt"
+    out.write_text(case("trim_spread_record.txt"))
+    folder = sample_runs(tmp_path / "trim", ["trim_draw.log", "trim_draw_slow.log"], corner="ss_cold")
+    status = trim_spread.main(["--runs", str(folder), "--corner", "ss_cold", "--samples", "2",
+                               "--notes", str(CASES / "trim_run_notes.txt"), "--out", str(out)])
+    assert status == 0
+    sections = trim_spread.read_sections(out.read_text())
+    assert list(sections) == ["tt", "ss_cold"]
+    assert [draw.code for draw in sections["tt"][1]] == [22, 23, 15]
+    assert len(sections["ss_cold"][1]) == 2
+
+
+def test_a_corner_run_again_replaces_only_its_own_section(tmp_path):
+    out = tmp_path / "trim_spread.txt"
+    folder = sample_runs(tmp_path / "ff", ["trim_draw.log", "trim_draw_slow.log"], corner="ff_hot")
+    arguments = ["--samples", "2", "--notes", str(CASES / "trim_run_notes.txt"), "--out", str(out)]
+    assert trim_spread.main(["--runs", str(folder), "--corner", "ff_hot", *arguments]) == 0
+    out.write_text(case("trim_spread_record.txt") + "\n" + out.read_text())
+    folder = sample_runs(tmp_path / "ff_again", ["trim_draw.log", "trim_draw.log"], corner="ff_hot")
+    assert trim_spread.main(["--runs", str(folder), "--corner", "ff_hot", *arguments]) == 0
+    text = out.read_text()
+    sections = trim_spread.read_sections(text)
+    assert list(sections) == ["tt", "ff_hot"]
+    assert text.count("Leak trim over mismatch at ff_hot") == 1
+
+
+def test_sections_follow_the_corner_order():
+    tt = case("trim_spread_record.txt")
+    ss = tt.replace("at tt, 3 draws", "at ss_cold, 3 draws")
+    text = trim_spread.record_with_section(ss, "tt", tt)
+    assert [line for line in text.splitlines() if line.startswith("Leak trim")] == [
+        "Leak trim over mismatch at tt, 3 draws", "Leak trim over mismatch at ss_cold, 3 draws"]
+
+
+def test_a_corner_given_twice_is_refused():
+    text = case("trim_spread_record.txt")
+    with pytest.raises(ValueError, match="twice"):
+        trim_spread.read_sections(text + "\n" + text)
+
+
+def test_a_title_whose_count_differs_from_the_table_is_refused():
+    text = case("trim_spread_record.txt").replace("at tt, 3 draws", "at tt, 30 draws")
+    with pytest.raises(ValueError, match="title gives 30"):
+        trim_spread.read_sections(text)
+
+
+def test_main_keeps_an_unreadable_record_rather_than_overwrite_it(tmp_path):
+    out = tmp_path / "trim_spread.txt"
+    out.write_text("notes from elsewhere\n")
+    folder = sample_runs(tmp_path / "trim", ["trim_draw.log", "trim_draw_slow.log"])
+    status = trim_spread.main(["--runs", str(folder), "--samples", "2", "--notes", str(CASES / "trim_run_notes.txt"),
+                               "--out", str(out)])
+    assert status == 1
+    assert out.read_text() == "notes from elsewhere\n"
