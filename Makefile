@@ -145,6 +145,8 @@ datasheet: all
 	  signoff sim signoff/design/trim_sweep.toml sweep --corner $$corner || exit 1; \
 	  cp build/signoff/trim_sweep.sim.sweep/spec/sweep/$$corner/command.log build/datasheet/trim_sweep_$$corner.log || exit 1; \
 	done
+	signoff sim signoff/neuron.toml power_up --corner tt || exit 1
+	cp build/signoff/neuron.sim.power_up/spec/power_up/tt/run.log build/datasheet/power_up_tt.log
 	$(PYTHON) doc/datasheet.py
 
 test:

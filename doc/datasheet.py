@@ -491,6 +491,26 @@ The code is found for each neuron with the search that the `trim` bench of the n
 """
 
 
+POWER_UP = ("spike_peak_v", "rail_at_peak_v", "spike_from_us", "spike_gone_at_us",
+            "spike_after_ramp_v", "vmem_after_ramp_v")
+
+
+def power_up(path):
+    """The power-up bench's figures from its run log."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"no {path}: make datasheet runs the power_up bench at tt")
+    text = path.read_text()
+    return {name: model_bench.figures(text, name, 1)[0] for name in POWER_UP}
+
+
+def power_up_section(figures):
+    return f"""## Power-up
+
+spike is valid only once vdd is up. While vdd ramps from 0 V to 1.8 V in 2 us with no input, spike follows the rail from {figures['spike_from_us']:.2f} us to {figures['spike_gone_at_us']:.2f} us after the ramp starts, peaking at {figures['spike_peak_v']:.2f} V with the rail at {figures['rail_at_peak_v']:.2f} V, because the one-shot's timing capacitor starts empty. After the ramp spike stays below {max(figures['spike_after_ramp_v'], 1e-3) * 1000:.0f} mV and vmem rests at {figures['vmem_after_ramp_v']:.3f} V (run "power up", `signoff sim signoff/neuron.toml power_up --corner tt`, on the extracted tile). The spike-routing logic must ignore spike until its own reset is released after the rail is up, which the test sequencer's reset already does.
+"""
+
+
 def tile_section(size, pins, figures):
     width, height = size
     area = figures[f"{TILE}.area_um2"]
@@ -513,6 +533,7 @@ def main():
     neuron = run_folder("neuron")
     tile = run_folder(TILE)
     tile_figures = json.loads((tile / "report.json").read_text())["figures"]
+    power_text = power_up_section(power_up(BUILD / "datasheet" / "power_up_tt.log"))
     tile_text = tile_section(*tile_pins(BUILD / "layout" / f"{TILE}.lef"), tile_figures)
     blocks = {cell: run_folder(cell) for cell in BLOCKS}
     values = read_values(neuron / "spec" / "values.csv")
@@ -586,6 +607,7 @@ iin is the diode of the membrane's input mirror (pfet_01v8_lvt) and idles about 
 
 The counts on the transistors with the sequencer in ngspice were {counts['tt']:.0f} at tt, {counts['ss_cold']:.0f} at ss_cold and {counts['ff_hot']:.0f} at ff_hot (run "neuron", bench `testmode`). `make bist` runs the same test at the three corners and prints each count with its verdict.
 
+{power_text}
 {leak_trim}
 {tile_text}
 ## Plots
