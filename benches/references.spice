@@ -19,12 +19,12 @@ xbuffer spike vss vss logic_supply logic_supply spike_buffered sky130_fd_sc_hd__
 .ends bench_spike_load
 
 * Leak trim code: every bench runs at the untrimmed code unless it alters this
-.param leak_trim_code = 22
+.param leak_trim_code = 19
 
 * Leak trim code, one kit buffer a bit on the neuron's own rail, so that ripple
 * reaches the trim switches' gates as it will from a register on the chip.
 * Each buffer's input follows either the rail or ground, by the bit of code.
-.subckt bench_leak_trim vdd vss trim4 trim3 trim2 trim1 trim0 code=22
+.subckt bench_leak_trim vdd vss trim4 trim3 trim2 trim1 trim0 code=19
 .param bit4 = {floor(code / 16)}
 .param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
 .param bit2 = {floor(code / 4) - 2 * floor(code / 8)}

@@ -1,7 +1,7 @@
 * tau: leak OTA alone as a follower into a 2 pF membrane, 50 mV steps of E_leak
 
 .include benches/references.spice
-.param leak_trim_code = 22
+.param leak_trim_code = 19
 
 vdd vdd 0 {vdd}
 

@@ -578,7 +578,7 @@ This file is written by `make datasheet` (`doc/datasheet.py`). Every figure come
 | v_reset | input voltage | 0.8 V | reset level, ground-referenced |
 | test_en | input, logic | 0 or vdd | high switches on the internal 2 uA test current |
 | spike | output, logic | 0 or vdd | high for the refractory period after each firing, 0.3 us or more |
-| leak_trim[4:0] | input, logic | 0 or vdd | leak trim code from the trim register, 22 untrimmed (see Leak trim) |
+| leak_trim[4:0] | input, logic | 0 or vdd | leak trim code from the trim register, 19 untrimmed (see Leak trim) |
 
 ## Operating conditions
 

@@ -32,7 +32,7 @@ RIPPLE = 0.1
 DEGENERATION_R = 284e3
 
 # Leak trim: the drawn range of R against the untrimmed R, code 31 to code 0
-TRIM_SPAN = (0.69, 1.75)
+TRIM_SPAN = (0.526, 1.75)
 
 # The membrane's four MIM units and one degeneration body, simulated at each
 # corner's resistor and capacitor section of the kit's library

@@ -8,7 +8,7 @@ module logic_bench;
     localparam int  WINDOW      = 256;
     localparam int  MAX_EDGES   = 1 << 16;
     localparam real LIMIT_NS    = MAX_EDGES * PERIOD_NS;
-    localparam logic [4:0] UNTRIMMED = 5'd22;
+    localparam logic [4:0] UNTRIMMED = 5'd19;
 
     logic       clk            = 1'b0;
     logic       rst_n          = 1'b1;

@@ -6,7 +6,7 @@ module reset_bench;
 
     localparam real        PERIOD_NS = 100.0;
     localparam int         WIDTH     = 16;
-    localparam logic [4:0] UNTRIMMED = 5'd22;
+    localparam logic [4:0] UNTRIMMED = 5'd19;
 
     logic        clk        = 1'b0;
     logic        rst_n      = 1'b1;

@@ -201,14 +201,14 @@ def resistor_lengths():
 
 
 # Each side is a fixed part (R1 R2, R3 R4) and five segments (R5 to R10, R11 to R16,
-# from bit 4 down, bit 4 as two strips). The untrimmed code 22 leaves bits 3 and 0 low,
-# so R7 and R10 on one side and R13 and R16 on the other stay in series; the on
+# from bit 4 down, bit 4 as two strips). The untrimmed code 19 leaves bits 3 and 2 low,
+# so R7 and R8 on one side and R13 and R14 on the other stay in series; the on
 # switches add a few kOhm, inside the tolerance.
 def test_degeneration_matches_schematic():
     lengths = resistor_lengths()
     assert len(lengths) == 16
     per_um = 3.155e3  # kOhm per um at 0.69 um wide, the kit's nominal (one 0.69 x 45 body at tt)
-    sides = (("R1", "R2", "R7", "R10"), ("R3", "R4", "R13", "R16"))
+    sides = (("R1", "R2", "R7", "R8"), ("R3", "R4", "R13", "R14"))
     for side in sides:
         assert per_um * sum(lengths[name] for name in side) == pytest.approx(extract.DEGENERATION_R, rel=0.03)
 

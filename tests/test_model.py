@@ -179,10 +179,10 @@ def test_the_code_is_set_in_the_references_only(simulator):
 
 
 def test_the_code_reaches_the_sweep_and_the_leak_bench(simulator):
-    # the stand-in's Gm is in proportion to the code, so code 11 halves it
+    # the stand-in's Gm is in proportion to the code, so code 11 gives 11/19 of the untrimmed Gm
     dv, current = model_bench.leak_sweep(simulator, 11, "sweep_11")
-    assert -model_bench.slope_at_zero(dv, current, model_bench.GM_WINDOW) == pytest.approx(1e-6, rel=1e-3)
-    assert model_bench.leak_tau(simulator, 11, "tau_11") == pytest.approx([2.0, 2.0], rel=0.01)
+    assert -model_bench.slope_at_zero(dv, current, model_bench.GM_WINDOW) == pytest.approx(2e-6 * 11 / 19, rel=1e-3)
+    assert model_bench.leak_tau(simulator, 11, "tau_11") == pytest.approx([19 / 11, 19 / 11], rel=0.01)
     for name in ("sweep_11", "tau_11"):
         assert ".include references_code11.spice" in (simulator.folder / f"{name}.sp").read_text().replace(
             str(simulator.folder) + "/", "")
@@ -190,7 +190,7 @@ def test_the_code_reaches_the_sweep_and_the_leak_bench(simulator):
 
 def test_blocks_at_a_code_record_it(simulator):
     blocks = model_bench.Blocks(simulator, 11, 2e-6, 1.0, 1.2, "_trimmed")
-    assert blocks.gm == pytest.approx(1e-6, rel=1e-3)
+    assert blocks.gm == pytest.approx(2e-6 * 11 / 19, rel=1e-3)
     assert blocks.capacitance == pytest.approx(2e-12, rel=0.01)
     path = simulator.folder / "model_parameters_trimmed.txt"
     blocks.write(path, "test")
@@ -369,11 +369,11 @@ def test_whole_bench_on_the_stand_ins(tmp_path, monkeypatch, capsys):
     assert len(model_bench.figures(out, "rate_error_pct", 3)) == 3
     assert model_bench.figures(out, "trim_code", 1) == [11]
     assert model_bench.figures(out, "gm_us", 1)[0] == pytest.approx(2.0, rel=1e-3)
-    assert model_bench.figures(out, "gm_trimmed_us", 1)[0] == pytest.approx(1.0, rel=1e-3)
-    assert model_bench.figures(out, "tau_trimmed_us", 2) == pytest.approx([2.0, 2.0], rel=0.01)
+    assert model_bench.figures(out, "gm_trimmed_us", 1)[0] == pytest.approx(2.0 * 11 / 19, rel=1e-3)
+    assert model_bench.figures(out, "tau_trimmed_us", 2) == pytest.approx([19 / 11, 19 / 11], rel=0.01)
     for error in model_bench.figures(out, "rate_error_trimmed_pct", 3):
         assert abs(error) < 1.0
-    assert "trim_code 22" in (tmp_path / "model_parameters.txt").read_text().splitlines()
+    assert "trim_code 19" in (tmp_path / "model_parameters.txt").read_text().splitlines()
     assert "trim_code 11" in (tmp_path / "model_parameters_trimmed.txt").read_text().splitlines()
     for name in ("sweep", "sweep_trimmed", "trip", "rate_0", "rate_trimmed_0", "ramp"):
         assert len(model_bench.read_columns(tmp_path / f"{name}.dat", 2)) > 10
@@ -385,14 +385,14 @@ def test_the_untrimmed_code_reuses_its_own_runs(tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
     header.write_text("* no kit\n")
     environment(monkeypatch, tmp_path, header, CASES / "model_standin_cells.spice")
-    monkeypatch.setattr(trim, "search", lambda folder, header, vdd, temperature: (1.0, {22: (1.0, 1.0)}, 22))
+    monkeypatch.setattr(trim, "search", lambda folder, header, vdd, temperature: (1.0, {19: (1.0, 1.0)}, 19))
     assert model_bench.main() == 0
     out = capsys.readouterr().out
 
-    assert model_bench.figures(out, "trim_code", 1) == [22]
+    assert model_bench.figures(out, "trim_code", 1) == [19]
     assert model_bench.figures(out, "rate_error_trimmed_pct", 3) == model_bench.figures(out, "rate_error_pct", 3)
     assert model_bench.figures(out, "gm_trimmed_us", 1) == model_bench.figures(out, "gm_us", 1)
-    assert "trim_code 22" in (tmp_path / "model_parameters_trimmed.txt").read_text().splitlines()
+    assert "trim_code 19" in (tmp_path / "model_parameters_trimmed.txt").read_text().splitlines()
     assert not (tmp_path / "sweep_trimmed.sp").exists()
     assert not (tmp_path / "rate_trimmed_0.sp").exists()
 

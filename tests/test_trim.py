@@ -80,7 +80,7 @@ def test_no_trials_is_refused():
 
 
 def test_untrimmed_code_is_read_from_the_references():
-    assert trim.untrimmed_code() == 22
+    assert trim.untrimmed_code() == 19
     assert trim.untrimmed_code(".param leak_trim_code = 7\n") == 7
 
 

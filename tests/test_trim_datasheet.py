@@ -81,7 +81,7 @@ def test_section_holds_the_span_the_search_and_the_spread(sweeps):
     text = datasheet.trim_section(sweeps, record, "Register text.")
     assert text.startswith("## Leak trim")
     # the nearest code at tt: 1.54 - 0.0248 * code = 1.0 at code 21.8
-    assert "| tt | 1.540 | 0.994 | 0.771 | 22 |" in text
+    assert "| tt | 1.540 | 1.069 | 0.771 | 22 |" in text
     assert "meets 1.0 us at code 21.8 and the search measures codes 21, 22, 23" in text
     assert "At tt, draw 3 lies outside 0.95 to 1.05 us" in text
     assert "The record holds no run at ss_cold, ff_hot." in text

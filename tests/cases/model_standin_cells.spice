@@ -8,10 +8,10 @@ rirefr irefr vss 1meg
 ritest itest vss 1meg
 .ends bias_mirror
 
-* linear follower of 2 uS at the untrimmed code 22, its Gm in proportion to the code
+* linear follower of 2 uS at the untrimmed code 19, its Gm in proportion to the code
 .subckt leak_ota vdd vss ibias inp inn out trim4 trim3 trim2 trim1 trim0
 ribias ibias vss 1meg
-bleak out vss i = 2u / 22 * (16 * v(trim4, vss) + 8 * v(trim3, vss) + 4 * v(trim2, vss)
+bleak out vss i = 2u / 19 * (16 * v(trim4, vss) + 8 * v(trim3, vss) + 4 * v(trim2, vss)
 + + 2 * v(trim1, vss) + v(trim0, vss)) / v(vdd, vss) * v(inn, inp)
 .ends leak_ota
 

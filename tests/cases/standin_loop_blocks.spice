@@ -9,14 +9,14 @@ ritest itest vss 1meg
 .ends bias_mirror
 
 * input stage with a pole at pole_frequency, then transconductance into out
-* the lowest trim bit raises the transconductance by trim_gain, so that the
-* untrimmed code (bit 0 low) and the code of highest Gm (bit 0 high) read apart
+* trim bit 3 raises the transconductance by trim_gain, so that the
+* untrimmed code (bit 3 low) and the code of highest Gm (bit 3 high) read apart
 .subckt leak_ota vdd vss ibias inp inn out trim4 trim3 trim2 trim1 trim0
 ribias ibias vss 1meg
 binput stage vss v = v(inp) - v(inn) + {input_offset}
 rpole stage pole 1k
 cpole pole vss {1 / (6.283185307179586 * 1k * pole_frequency)}
-bout vss out i = {transconductance} * (1 + {trim_gain} * v(trim0, vss) / {vdd}) * v(pole, vss)
+bout vss out i = {transconductance} * (1 + {trim_gain} * v(trim3, vss) / {vdd}) * v(pole, vss)
 .ends leak_ota
 
 .subckt membrane vdd vss iin itest test_en vmem
