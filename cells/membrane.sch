@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 60 -430 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {C1 to C4 15.64 x 15.64: 2.00 pF in four units, because the kit draws no MIM over 30 um a side; top plates on vmem, bottom plates on vss} -300 -400 0 0 0.2 0.2 {}
 
 T {input mirror} 0 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=M1 L=4 W=6 nf=1 mult=1 ad=1.74 as=0.87 pd=12.58 ps=6.29 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=M1 L=4 W=6 nf=1 mult=1 ad=0.87 as=0.87 pd=6.29 ps=6.29 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l7 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -160 0 0 {name=M2 L=4 W=6 nf=1 mult=1 ad=1.74 as=0.87 pd=12.58 ps=6.29 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -160 0 0 {name=M2 L=4 W=6 nf=1 mult=1 ad=0.87 as=0.87 pd=6.29 ps=6.29 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -190 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 140 -160 0 0 {name=l10 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 180 -130 0 0 {name=l11 sig_type=std_logic lab=iin}
@@ -48,7 +48,18 @@ C {devices/lab_pin.sym} 500 -190 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l18 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 500 -130 0 0 {name=l19 sig_type=std_logic lab=vmem}
 C {devices/lab_pin.sym} 500 -160 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -160 0 0 {name=M12 L=4 W=6 nf=1 mult=1 ad=0.87 as=1.74 pd=6.29 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 -190 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -160 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 -130 0 0 {name=l139 sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} 660 -160 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=M13 L=4 W=6 nf=1 mult=1 ad=0.87 as=1.74 pd=6.29 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -190 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -160 0 0 {name=l142 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l143 sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} 820 -160 0 0 {name=l144 sig_type=std_logic lab=vdd}
 T {M1 M2 diode, M3 M4 copy, 2 x 6/4 each in lvt: the pin keeps 0.7 V at 4 uA, ss, 0 C and 1.52 V, where pfet_01v8 left 0.25 V; long L instead of a cascode, the copy has 0.22 V at vmem 1.3 V; drawn ABBA with the copies sharing one drain strip, so vmem carries 1.74 um2 of drain} 0 -100 0 0 0.2 0.2 {}
+T {M12 M13 are the end dummies, drawn in the mirror's own diffusion so that each diode drain is an inner strip; each shares that strip, so it is a real device from iin to vdd, held off with its gate on vdd} 0 -70 0 0 0.2 0.2 {}
 
 T {test enable} 0 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

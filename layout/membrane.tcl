@@ -1,4 +1,4 @@
-# membrane: 2 x 2 MIM array over the PMOS row, input mirror ABBA with dummies, steered test source
+# membrane: 2 x 2 MIM array over every device, input mirror ABBA with dummies in its diffusion, steered test source
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -17,161 +17,233 @@ proc place {name device x y offset_x offset_y args} {
     magic::gencell sky130::$device $name {*}$args
 }
 
+proc flip {name} {
+    select cell $name
+    sideways
+    select clear
+}
+
 # extend a device's metal1 strip (centre x, 0.23 wide) from y0 to y1
 proc strip {x y0 y1} {
     rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
 }
 
+# vertical metal2 wire, 0.26 wide
+proc wire2 {x y0 y1} {
+    rect metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
 # Floor plan
-# The PMOS row sits in one n-well ring along the bottom, with its vdd rail on the
-# ring's lower side, so that no vdd metal comes between the row and the MIM array
-# above. The two NMOS sit in a p-tap ring of their own at the right. vmem leaves
-# the row upwards on metal2 and runs along the top of the rings to the right edge.
-set row 6.0
-set mirror 15.945
-set test_source 33.615
-set switch 37.805
-set inverter_p 40.145
-set vmem_track 12.6
-set iin_track 12.3
+# The block is the MIM array, 36 x 33.08 um, plus a 1.72 um strip along the top
+# for the vss rail and vmem's way down from metal4. Every device sits under the
+# array's vss bottom plate. The mirror is the upper row with its drains facing
+# up and its gates and sources facing down, so vmem leaves the mirror and the
+# test switch upwards into a region where only vss lies. The test source, the
+# inverter and the two NMOS fill the lower row. vdd runs along the bottom edge,
+# vss along the top.
+set width 36.0
+set height 34.8
+set mirror_x 18.0
+set mirror_y 26.0
+set switch_x 33.0
+set switch_y 28.0
+set test_x 22.5
+set test_y 12.0
+set vmem_y 34.53
 
 # MIM array
 # The left column is flipped so that every bottom-plate strip on metal4 faces
 # outwards and the four top plates meet at the central gap, where one metal4
-# strap joins them and drops to metal2 below the array.
-foreach {x y flip} {9.75 22.52 1  9.75 39.56 1  28.25 22.52 0  28.25 39.56 0} {
-    set name xcap_[expr {$x < 20 ? "left" : "right"}]_[expr {$y < 30 ? "bottom" : "top"}]
+# strap joins them and leaves the array at the top.
+foreach {x y flip} {8.75 8.02 1  8.75 25.06 1  27.25 8.02 0  27.25 25.06 0} {
+    set name xcap_[expr {$x < 18 ? "left" : "right"}]_[expr {$y < 16 ? "bottom" : "top"}]
     place $name sky130_fd_pr__cap_mim_m3_1 $x $y 8.75 8.02 w 15.64 l 15.64
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
+    if {$flip} {flip $name}
 }
 
 # bottom plates joined into one metal3 plate
-rect metal3 1.0 14.5 37.0 47.58
+rect metal3 0.0 0.0 $width 33.08
 
-# top plates to metal2
-# The metal3 island keeps 1.2 um from the bottom plate and 1.34 um from capm.
-rect metal4 18.0 12.7 20.0 47.0
-rect metal3 18.6 12.2 19.4 13.25
-via3 19.0 12.95
-via2 19.0 $vmem_track
+# top plates down to metal2 above the array
+# The metal3 island keeps 1.22 um from the bottom plate and 1.42 um from capm.
+rect metal4 17.0 0.4 19.0 34.76
+rect metal3 17.75 34.3 18.85 34.76
+via3 18.0 $vmem_y
+via2 18.6 $vmem_y
 
 # Input mirror
-# One diffusion of four 6/4 fingers: diode, copy, copy, diode. The copies share
-# the middle strip, which is the only mirror diffusion on vmem. The dummies are
-# diffusions of their own with every terminal on vdd.
-place xdummy_left sky130_fd_pr__pfet_01v8_lvt 4.07 $row 2.47 3.31 w 6 l 4 nf 1 guard 0 botc 0
-place xmirror sky130_fd_pr__pfet_01v8_lvt $mirror $row 8.905 3.31 w 6 l 4 nf 4 guard 0 botc 0
-place xdummy_right sky130_fd_pr__pfet_01v8_lvt 27.82 $row 2.47 3.31 w 6 l 4 nf 1 guard 0 botc 0
-
-# Test source, switches and inverter PMOS
-place xtest sky130_fd_pr__pfet_01v8_lvt $test_source $row 2.615 4.31 w 8 l 2 nf 2 guard 0 botc 0
-place xswitch sky130_fd_pr__pfet_01v8 $switch $row 0.805 0.71 w 0.42 l 0.15 nf 2 guard 0
-place xm5 sky130_fd_pr__pfet_01v8 $inverter_p $row 0.545 0.73 w 0.84 l 0.15 nf 1 guard 0 botc 0
-
-# NMOS: inverter and dump diode
-place xm6 sky130_fd_pr__nfet_01v8 44.8 8.0 0.365 0.65 w 0.42 l 0.15 nf 1 guard 0 topc 0
-place xm11 sky130_fd_pr__nfet_01v8 46.3 3.0 1.79 0.34 w 0.42 l 3 nf 1 guard 0 botc 0
-
-# Rings and wells
-rect nwell 0.235 0.235 41.965 11.765
-ring 0.5 0.5 41.7 11.5 nsc nsd
-ring 43.0 0.5 49.0 11.5 psc psd
-
-# vdd rail on the n-well ring
-rect metal1 0.3 0.355 41.9 0.645
-rect mcon 0.6 0.415 41.6 0.585
-
-# vss rail on the p-tap ring
-rect metal1 42.9 0.355 49.1 0.645
-rect mcon 43.3 0.415 48.7 0.585
-
-# vdd: mirror sources, dummies and the test source's shared source
-foreach x {11.655 20.235 1.925 6.215 25.675 29.965} {
-    strip $x 0.5 3.0
+# One diffusion of six 6/4 fingers: dummy, diode, copy, copy, diode, dummy. The
+# strips run vdd, iin, vdd, vmem, vdd, iin, vdd, so each diode drain is shared
+# with a dummy and the copies share the middle strip, the only one on vmem.
+place xmirror sky130_fd_pr__pfet_01v8_lvt $mirror_x $mirror_y 13.195 3.5 w 6 l 4 nf 6 guard 0 topc 0
+set pad_y0 [expr {$mirror_y - 3.435}]
+set pad_y1 [expr {$mirror_y - 3.205}]
+set strip_bottom [expr {$mirror_y - 3.0}]
+set strip_top [expr {$mirror_y + 3.0}]
+foreach offset {-12.87 -8.58 -4.29 0 4.29 8.58 12.87} name {vdd_left iin_left vdd_inner_left vmem vdd_inner_right iin_right vdd_right} {
+    set mirror_strip($name) [expr {$mirror_x + $offset}]
 }
-strip $test_source 0.5 2.0
-rect metal1 1.81 9.0 2.09 9.435
-rect metal1 25.56 9.0 25.84 9.435
 
-# iin: diode drains up to the joined gate bar, then metal2 to the left edge
-strip 7.365 9.0 9.435
-strip 24.525 9.0 9.435
-rect metal1 7.25 9.205 24.64 9.435
-via 9.5 9.32 h
-rect metal2 9.37 9.32 9.63 [expr {$iin_track + 0.2}]
-rect metal2 0.0 [expr {$iin_track - 0.2}] 9.63 [expr {$iin_track + 0.2}]
+# mirror vdd: outer strips down past the dummies' gates, which they take to vdd,
+# inner sources down on metal2 over the gate row, all onto one bar
+# The bar lies on an n-tap, which keeps the mirror's middle within 15 um of a tap.
+set vdd_bar 20.8
+tap 1.2 $vdd_bar 30.4 $vdd_bar 0 nsc nsd
+rect mcon 1.5 [expr {$vdd_bar - 0.085}] 30.1 [expr {$vdd_bar + 0.085}]
+rect metal1 0.355 [expr {$vdd_bar - 0.15}] [expr {$mirror_strip(vdd_right) + 0.115}] [expr {$vdd_bar + 0.15}]
+foreach name {vdd_left vdd_right} {
+    strip $mirror_strip($name) [expr {$vdd_bar - 0.15}] $strip_bottom
+}
+rect metal1 [expr {$mirror_strip(vdd_left) - 0.115}] $pad_y0 [expr {$mirror_strip(vdd_left) + 0.27}] $pad_y1
+rect metal1 [expr {$mirror_strip(vdd_right) - 0.27}] $pad_y0 [expr {$mirror_strip(vdd_right) + 0.115}] $pad_y1
+foreach name {vdd_inner_left vdd_inner_right} {
+    set x $mirror_strip($name)
+    via $x 23.4
+    wire2 $x $vdd_bar 23.4
+    via $x $vdd_bar
+}
 
-# vmem: the copies' shared drain up to the track
-via $mirror 8.0
-rect metal2 [expr {$mirror - 0.13}] 8.0 [expr {$mirror + 0.13}] $vmem_track
-rect metal2 [expr {$mirror - 0.13}] [expr {$vmem_track - 0.25}] 49.3 [expr {$vmem_track + 0.25}]
+# iin: the four active gates onto one bar below the gate row, the diode drains
+# down to it on metal2, and down to the bottom edge
+set iin_bar 21.75
+rect metal1 [expr {$mirror_strip(iin_left) - 0.13}] [expr {$iin_bar - 0.15}] [expr {$mirror_strip(iin_right) + 0.13}] [expr {$iin_bar + 0.15}]
+foreach offset {-6.435 -2.145 2.145 6.435} {
+    set x [expr {$mirror_x + $offset}]
+    rect metal1 [expr {$x - 0.25}] [expr {$iin_bar - 0.15}] [expr {$x + 0.25}] $pad_y1
+}
+foreach name {iin_left iin_right} {
+    set x $mirror_strip($name)
+    via $x 23.4
+    wire2 $x $iin_bar 23.4
+    via $x $iin_bar
+}
+wire2 $mirror_strip(iin_left) 0.0 $iin_bar
 
-# itest: diode drain up to the gate bars, and down to the bottom edge on metal2
-strip 31.325 10.0 10.435
-rect metal1 31.21 10.205 35.74 10.435
-via 31.325 3.0
-rect metal2 31.195 0.0 31.455 3.0
+# vmem: the copies' shared drain up to the strap's island and on to the right edge
+strip $mirror_x $strip_top 29.91
+via $mirror_x 29.75
+rect metal2 [expr {$mirror_x - 0.15}] 29.75 [expr {$mirror_x + 0.15}] $vmem_y
+rect metal2 [expr {$mirror_x - 0.15}] [expr {$vmem_y - 0.2}] $width [expr {$vmem_y + 0.2}]
 
-# test_out: copy drain to the switches' shared strip
-via 35.905 6.0 h
-via $switch 6.0
-rect metal2 35.905 5.87 $switch 6.13
+# Test switches
+# Flipped so that the vmem drain is the outer strip on the right and leaves
+# upwards, while the gates (test_en_n below, test_en above) and the other two
+# strips are taken down and to the left.
+place xswitch sky130_fd_pr__pfet_01v8 $switch_x $switch_y 0.805 0.71 w 0.42 l 0.15 nf 2 guard 0
+flip xswitch
+set switch_vmem [expr {$switch_x + 0.48}]
+set switch_dump [expr {$switch_x - 0.48}]
+strip $switch_vmem [expr {$switch_y + 0.21}] [expr {$switch_y + 1.06}]
+via $switch_vmem [expr {$switch_y + 0.9}]
+wire2 $switch_vmem [expr {$switch_y + 0.9}] $vmem_y
 
-# Switches
-# Left finger (vmem to test_out) has its gate contact below, the right finger
-# (test_out to test_dump) above.
-set switch_vmem [expr {$switch - 0.48}]
-set switch_dump [expr {$switch + 0.48}]
-strip $switch_vmem 6.0 7.0
-via $switch_vmem 7.0
-rect metal2 [expr {$switch_vmem - 0.13}] 7.0 [expr {$switch_vmem + 0.13}] $vmem_track
-via $switch_dump 6.0
-rect metal2 [expr {$switch_dump - 0.13}] 3.0 [expr {$switch_dump + 0.13}] 6.0
+# test_en from the upper gate, test_en_n from the lower
+set test_en_x 31.3
+set test_en_n_x 35.0
+rect metal1 [expr {$test_en_x - 0.13}] [expr {$switch_y + 0.415}] [expr {$switch_x - 0.095}] [expr {$switch_y + 0.645}]
+via $test_en_x [expr {$switch_y + 0.53}]
+wire2 $test_en_x 0.0 [expr {$switch_y + 0.53}]
+rect metal1 [expr {$switch_x + 0.16}] [expr {$switch_y - 1.15}] [expr {$switch_x + 0.385}] [expr {$switch_y - 0.415}]
+rect metal1 [expr {$switch_x + 0.16}] [expr {$switch_y - 1.15}] [expr {$test_en_n_x + 0.13}] [expr {$switch_y - 0.85}]
+via $test_en_n_x [expr {$switch_y - 1.0}]
+wire2 $test_en_n_x 5.65 [expr {$switch_y - 1.0}]
 
-# test_dump: over to the diode, whose drain joins its gate bar
-rect metal2 $switch_dump 2.87 44.655 3.13
-via 44.655 3.0
-rect metal1 44.54 2.79 44.82 3.6
+# test_dump and test_out strips down on metal2
+# test_en_n comes down 2 um away from test_out, because its 1.8 V edge would
+# otherwise couple into test_out and so into vmem at turn-on.
+via $switch_dump $switch_y
+wire2 $switch_dump 2.98 $switch_y
+via $switch_x $switch_y
+wire2 $switch_x 18.0 $switch_y
 
-# test_en: switch and inverter gates from above, M6 gate from below, out to the right edge
-rect metal1 37.9 6.5 38.19 7.6
-rect metal1 40.0 6.7 40.29 7.6
-rect metal1 37.9 7.3 49.3 7.6
+# Test source
+# M7 diode on the left strip, shared vdd source, M8 copy drain on the right
+place xtest sky130_fd_pr__pfet_01v8_lvt $test_x $test_y 2.615 4.31 w 8 l 2 nf 2 guard 0 botc 0
+set test_diode [expr {$test_x - 2.29}]
+set test_copy [expr {$test_x + 2.29}]
+strip $test_diode [expr {$test_y + 4.0}] [expr {$test_y + 4.435}]
+rect metal1 [expr {$test_diode - 0.115}] [expr {$test_y + 4.205}] [expr {$test_copy - 0.165}] [expr {$test_y + 4.435}]
+strip $test_x 0.3 [expr {$test_y - 4.0}]
 
-# test_en_n: switch gate down and across to the inverter drains
-rect metal1 37.42 4.35 37.71 5.5
-rect metal1 37.42 4.35 40.04 4.65
-strip 39.925 4.35 5.7
-via 39.925 6.0
-rect metal2 39.795 6.0 40.055 8.0
-rect metal2 39.795 7.87 44.58 8.13
-via 44.58 8.0
+# itest: diode drain down to the bottom edge
+via $test_diode [expr {$test_y - 3.0}]
+wire2 $test_diode 0.0 [expr {$test_y - 3.0}]
 
-# inverter PMOS source down to the rail
-strip 40.365 0.5 5.7
+# test_out: copy drain up, across on metal1 under the switch wires, and up to the switches
+via $test_copy [expr {$test_y + 3.6}]
+wire2 $test_copy [expr {$test_y + 3.6}] 18.0
+via $test_copy 18.0 h
+rect metal1 $test_copy 17.85 $switch_x 18.15
+via $switch_x 18.0
 
-# NMOS sources to the ring in li
-rect locali 44.935 8.0 45.105 11.5
-rect locali 47.86 0.5 48.03 3.0
+# Inverter
+# M5 flipped so that its source is on the left, down to the rail, and its drain
+# on the right, across to M6 under the NMOS ring
+place xm5 sky130_fd_pr__pfet_01v8 26.5 3.0 0.545 0.73 w 0.84 l 0.15 nf 1 guard 0 botc 0
+flip xm5
+strip 26.28 0.3 2.58
+strip 26.72 1.785 2.58
+rect metal1 26.605 1.785 34.21 2.015
+via 34.08 1.9
+rect metal1 26.355 3.625 26.645 4.63
 
-# Bottom plates to the p-tap ring
-rect metal3 37.0 15.0 44.0 16.0
-via2 43.6 15.5
-via 43.6 15.5 square
-rect metal1 43.3 11.3 43.9 15.7
-rect mcon 43.35 11.415 43.85 11.585
+# NMOS: dump diode and inverter
+place xm11 sky130_fd_pr__nfet_01v8 31.6 2.5 1.79 0.34 w 0.42 l 3 nf 1 guard 0 botc 0
+rect metal1 29.84 2.29 30.12 3.1
+rect locali 33.16 1.3 33.33 2.5
+via $switch_dump 2.98
+place xm6 sky130_fd_pr__nfet_01v8 34.3 5.0 0.365 0.65 w 0.42 l 0.15 nf 1 guard 0 topc 0
+rect locali 34.435 5.0 34.605 6.3
+via 34.08 5.0
+wire2 34.08 1.9 5.0
+strip 34.08 5.21 5.8
+rect metal1 33.965 5.5 [expr {$test_en_n_x + 0.13}] 5.8
+via $test_en_n_x 5.65
+
+# test_en: both inverter gates on one bar
+rect metal1 26.355 4.4 34.445 4.63
+via $test_en_x 4.515
+
+# Wells and taps
+# The n-well is notched at the lower right for the NMOS ring. Its taps leave
+# out the top side, where vmem leaves the mirror.
+rect nwell 0.235 0.235 27.9 29.31
+rect nwell 0.235 7.0 34.4 29.31
+tap 0.5 0.5 27.6 0.5 0 nsc nsd
+tap 0.5 0.5 0.5 29.0 1 nsc nsd
+tap 27.6 0.5 27.6 7.3 1 nsc nsd
+tap 27.6 7.3 34.1 7.3 0 nsc nsd
+tap 34.1 20.0 34.1 26.5 1 nsc nsd
+ring 28.6 1.3 35.6 6.3 psc psd
+tap 0.5 34.55 35.5 34.55 0 psc psd
+
+# vdd rail along the bottom edge and up the left tap
+rect metal1 0.0 0.0 $width 0.645
+rect mcon 0.8 0.415 27.3 0.585
+rect metal1 0.355 0.0 0.645 29.085
+rect mcon 0.415 0.8 0.585 28.7
+
+# vss rail along the top edge, over the substrate tap
+rect metal1 0.0 34.3 $width $height
+rect mcon 0.8 34.465 35.2 34.635
+
+# Bottom plates to the rail at the left, outside capm, and to the NMOS ring at the right
+via 0.9 34.55
+wire2 0.9 32.5 34.55
+via2 0.9 32.5
+rect metal1 34.95 3.3 35.75 4.4
+rect mcon 35.515 3.4 35.685 4.3
+via 35.15 3.6
+wire2 35.15 3.6 4.3
+via2 35.15 4.3
 
 # Pins
-port_label vdd metal1 2.0 0.355 4.0 0.645
-port_label vss metal1 46.0 0.355 48.0 0.645
-pin iin metal2 0.0 [expr {$iin_track - 0.2}] 0.5 [expr {$iin_track + 0.2}]
-pin itest metal2 31.195 0.0 31.455 0.5
-pin test_en metal1 48.8 7.3 49.3 7.6
-pin vmem metal2 48.8 [expr {$vmem_track - 0.25}] 49.3 [expr {$vmem_track + 0.25}]
+port_label vdd metal1 2.0 0.0 4.0 0.645
+port_label vss metal1 2.0 34.3 4.0 $height
+pin iin metal2 [expr {$mirror_strip(iin_left) - 0.13}] 0.0 [expr {$mirror_strip(iin_left) + 0.13}] 0.5
+pin itest metal2 [expr {$test_diode - 0.13}] 0.0 [expr {$test_diode + 0.13}] 0.5
+pin test_en metal2 [expr {$test_en_x - 0.13}] 0.0 [expr {$test_en_x + 0.13}] 0.5
+pin vmem metal2 [expr {$width - 0.5}] [expr {$vmem_y - 0.2}] $width [expr {$vmem_y + 0.2}]
 
 select top cell
 gds write membrane.gds
