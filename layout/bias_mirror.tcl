@@ -302,20 +302,23 @@ rect metal1 $c1_x [expr {$icomp_y - 0.15}] [expr {$c2_x + 1.0}] [expr {$icomp_y 
 foreach x [list $c1_x $c2_x] {
     rect metal1 $x [expr {$pcascode_drain_y - 0.115}] [expr {$x + 1.0}] [expr {$icomp_y + 0.15}]
 }
-set icomp_x [expr {$c1_x + 1.5}]
+# icomp and ileak leave at the old drawing's x, clear of the metal3 drop that the
+# tile runs down through this block to the leak OTA's ibias (at x 6.8 here)
+set icomp_x 16.765
 via $icomp_x $icomp_y
 riser $icomp_x $icomp_y $top
 
 # ileak: L's cascode drain straight up
-set ileak_x [expr {$span(l) + 4.0}]
+set ileak_x 26.435
 via $ileak_x $pcascode_drain_y h
 riser $ileak_x $pcascode_drain_y $top
 
 # Pins
-# iref, irefr and itest on the left edge, ileak and icomp on the top edge,
-# vss and vdd as the bottom and top rails
-port_label vdd metal1 0 15.86 $width $top
-port_label vss metal1 0 0 $width 0.53
+# iref, irefr and itest on the left edge, ileak and icomp on the top edge. vdd and
+# vss are labelled on 2 um of their rails, because the tile draws its straps as
+# wide as the label.
+port_label vdd metal1 19.0 15.86 21.0 $top
+port_label vss metal1 30.0 0 32.0 0.53
 rect metal2 0 [expr {$iref_y - 0.15}] $head_left [expr {$iref_y + 0.15}]
 port_label iref metal2 0 [expr {$iref_y - 0.15}] 0.5 [expr {$iref_y + 0.15}]
 port_label ileak metal2 [expr {$ileak_x - 0.13}] [expr {$top - 0.3}] [expr {$ileak_x + 0.13}] $top

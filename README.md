@@ -140,7 +140,7 @@ Each block is a Magic Tcl script in `layout/`, which places the kit's own device
 
 | Block | Layout | Area | Row on the block alone (tt, ss_cold, ff_hot) |
 |---|---|---|---|
-| bias_mirror | seven NMOS units common-centroid in two rows with end dummies and their cascodes in the same order, four PMOS units interdigitated with dummies in their own well ring, resistors with end dummies | 2314 um2 | ileak 0.501, 0.500, 0.504 uA (`bias`) |
+| bias_mirror | one NMOS mirror row (dummy T1 T2 P R F T3 T4 dummy) and one PMOS mirror row (dummy C1 D L C2 dummy), every finger with its source on the left. T1 to T4 are common-centroid about R and C1 C2 about the D and L pair, while P and F beside R, and D beside L, are only interdigitated. Each cascode lies on its side over its own unit, one poly gate line a row, and R1 and R2 are two strips without dummies. iref, irefr and itest leave at the left edge, ileak and icomp at the top edge on metal2, vss and vdd are rails along the bottom and top | 773 um2 | ileak 0.501, 0.500, 0.504 uA (`bias`) |
 | leak_ota | pair ABBA over BAAB with end dummies, fixed resistors and trim segments interdigitated in groups with dummies, load of 18 fingers with a dummy at each end and its well edge 2.5 um from the outer gates, out and inn at the left edge on metal2, trim pins on metal3 at the bottom | 4123 um2 | tau 0.948, 1.177, 0.777 us rising (`tau`) |
 | membrane | four MIM units in a 2 x 2 array on one vss bottom plate, no vdd on metal4 or metal5 over it, input mirror ABBA with dummies, steered test source, vmem at the right edge on metal2 | 2346 um2 | test current 1.93 to 2.10 uA (`test`), kick within 0.16 mV (`kick`) |
 | threshold_comparator | pair ABBA and load ABBA each with a dummy at both ends of its own diffusion, tail as four 2/2 fingers beside its 2/2 diode, inp at the bottom edge on metal2 | 282 um2 | delay 18.1, 19.3, 16.4 ns (`delay`) |
