@@ -6,7 +6,9 @@ Each side of the leak OTA's degeneration is now a fixed part (R1 and R2, R3 and 
 Layout
 ------
 
-Every segment is a hairpin of two strips, so that both of its ends come out at the same side. Each segment is a group of six strips (dummy, p, n, n, p, dummy), which puts both sides on one centroid. The groups lie in three bands on either side of a channel that holds the switches and the metal2 spines joining the bands. The trim lines run down to the bottom edge on metal3, and out and inn leave at the left edge on metal2. The block is 4123 um2, and the empty corners beside the load and below the pair are the first place to gain area back.
+The resistors form one array of 40 vertical strips under the pair, all with their tops at one height. Each segment is a serpentine of one to three strips (R1 to R7 and R11 to R13 three, R8 and R14 two, the rest one), and the segments of the two sides alternate in the order p, n, n, p, so that each pair of matching segments shares a centroid. A dummy strip on vss closes each end. Netgen adds the strips of a segment in series, so LVS compares each segment with its schematic length.
+
+The ten switches sit in two rows beside the pair, p side below and n side above, in the order of the ladder, so that neighbouring switches share their node on metal1. Each node has its own metal2 lane down to the array; the lanes of the nodes at the array's bottom ends ride down on metal3. The gates of each bit are joined between the rows, and the trim lines run down over the array to the bottom edge on metal3. The tail and the bias diode fill the space under the short strips. The block is 1909 um2.
 
 Span
 ----

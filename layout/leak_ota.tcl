@@ -1,4 +1,4 @@
-# leak_ota: pair, trimmed degeneration and tail in a p-tap ring, PMOS load in an n-well ring
+# leak_ota: PMOS load on top, pair and trim switches in the middle band, one resistor array below
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -6,8 +6,8 @@ drc off
 snap internal
 load leak_ota -silent
 
-# place puts a kit device with the origin of its own cell at (x, y); the PCell is drawn
-# about its origin, and origin_x/origin_y give the corner of its paint from there
+# place puts a kit device with its own origin at (x, y); origin_x/origin_y give the
+# lower-left corner of its paint from that origin
 proc place {name device x y origin_x origin_y args} {
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -16,361 +16,429 @@ proc place {name device x y origin_x origin_y args} {
     select clear
 }
 
-# li to metal2 on a drain strip of the load
+# contact at one end of a load strip, up to metal2
 proc drain {x y} {
+    rect pdc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect locali [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     via $x $y
 }
 
-# via from metal1 to metal3, with a via2 cut of the size Magic draws
+# metal1 to metal3
 proc stack {x y} {
-    via $x $y
+    via $x $y square
     via2 $x $y
-    rect metal2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+}
+
+# metal2 to metal3
+proc hop {x y} {
+    via2 $x $y
+}
+
+proc hwire {layer x0 x1 y {half 0.14}} {
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 {half 0.14}} {
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
 # Floor plan
-# Columns of the pair: dummies, A or B singles, the shared-diffusion pair in the middle.
-# Row 1 (upper) is A B B A with its gates at the bottom, row 2 is B A A B with its gates
-# at the top, so both rows' gates meet in the channel between them.
-set centre 19.62
-set dummy_left 3.6
-set single_left 10.6
-set single_right [expr {2 * $centre - $single_left}]
-set dummy_right [expr {2 * $centre - $dummy_left}]
-set row1 17.5
-set row2 12.0
-set left_ring -3.08
-set right_ring 71.6
-set bottom_ring -19.8
+# The substrate ring runs round the array, the pair and the switches; the load's n-well
+# with its own ring sits on top of it.
+set right_ring 47.75
+set top_ring 25.17
+set well_bottom 25.905
+set load_ring_bottom 26.17
+set load_ring_top 39.15
+set well_top 39.415
 
-# Input pair
-# Each finger is w 3 l 4. Row 1: A1L (source_p, mirror), BB1 (source_n, out, source_n),
-# A1R (mirror, source_p). Row 2: B2L (out, source_n), AA2 (source_p, mirror, source_p),
-# B2R (source_n, out). The dummies have every terminal on vss, which LVS drops.
-set single {sky130_fd_pr__nfet_01v8_lvt -2.29 -1.785 w 3 l 4 nf 1 guard 0}
-set double {sky130_fd_pr__nfet_01v8_lvt -4.435 -1.785 w 3 l 4 nf 2 guard 0}
-place xdummy_1l {*}[lreplace $single 1 0 $dummy_left $row1] topc 0
-place xa_1l {*}[lreplace $single 1 0 $single_left $row1] topc 0
-place xbb_1 {*}[lreplace $double 1 0 $centre $row1] topc 0
-place xa_1r {*}[lreplace $single 1 0 $single_right $row1] topc 0
-place xdummy_1r {*}[lreplace $single 1 0 $dummy_right $row1] topc 0
-place xdummy_2l {*}[lreplace $single 1 0 $dummy_left $row2] botc 0
-place xb_2l {*}[lreplace $single 1 0 $single_left $row2] botc 0
-place xaa_2 {*}[lreplace $double 1 0 $centre $row2] botc 0
-place xb_2r {*}[lreplace $single 1 0 $single_right $row2] botc 0
-place xdummy_2r {*}[lreplace $single 1 0 $dummy_right $row2] botc 0
-
-# Degeneration
-# Every segment is a hairpin of two strips in a group of six, dummy, pa, na, nb, pb,
-# dummy, so that both sides share one centroid. The groups sit in three bands on either
-# side of a channel that faces their near heads; the far heads join each hairpin.
-# Band 1: fixed R1 to R4 and bit 4. Band 2: bits 3 and 2. Band 3: bits 1 and 0.
-# Near heads on rows 1 and 2 carry the node that both groups of a band share.
-set channel_left 31.59
-set channel_right 41.2
-set band_y {1 1.5 2 -6.54 3 -14.58}
-proc row {band k} {
-    global band_y
-    return [expr {[dict get $band_y $band] + 0.345 + 1.17 * $k}]
-}
-
-# Above and below each band: substrate taps across the block, which also tie the
-# dummy strips and keep the switches within latch-up distance of a tap
-set tie_above {1 8.68 2 0.75 3 -7.29}
-set tie_below {1 0.75 2 -7.29 3 -15.3}
-foreach y {8.68 0.75 -7.29 -15.3} {
-    tap $left_ring $y $right_ring $y 0 psc psd
-}
-
-proc group {name band l side} {
-    global channel_left channel_right tie_above tie_below
-    set length [expr {$l + 4.16}]
-    if {$side eq "left"} {set x [expr {$channel_left - $length}]} else {set x $channel_right}
-    set y [dict get $::band_y $band]
+# Resistor array
+# Every segment is a serpentine of one to three parallel strips, all tops at one height,
+# and netgen adds a segment's strips back in series for LVS. The segments alternate
+# p, n, n, p, so that each matching pair shares a centroid.
+set array_left 1.1
+set pitch 1.17
+set array_top 14.705
+set poly_top [expr {$array_top - 0.2}]
+proc column_x {i} {return [expr {$::array_left + $::pitch * $i}]}
+proc column {i name l} {
+    set ::length($i) $l
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 $name l $l nx 6 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 $name l $l nx 1 guard 0
     select cell $name
-    rotate 90
-    move to ${x}um ${y}um
+    set height [expr {([lindex [box values] 3] - [lindex [box values] 1]) / 200.0}]
+    move to [expr {[column_x $i] - 0.345}]um [expr {$::poly_top - $height}]um
     select clear
+}
+# each head is metal1 0.59 wide and 2.1 long at the end of its strip
+proc top_head {i} {return [expr {$::array_top - 1.2825}]}
+proc bottom_low {i} {return [expr {$::array_top - $::length($i) - 4.335}]}
+proc bottom_head {i} {return [expr {[bottom_low $i] + 1.05}]}
 
-    # far heads: pa to pb on metal2, na to nb on metal1
-    if {$side eq "left"} {
-        set inner [expr {$x + 1.6}]
-        set outer [expr {$x + 0.03}]
-    } else {
-        set inner [expr {$x + $l + 2.56}]
-        set outer [expr {$x + $l + 3.63}]
+set strips {
+    0 xdummy_0 9.745
+    1 xr1_a 9.745  2 xr1_b 9.745  3 xr1_c 9.74
+    4 xr3_a 9.745  5 xr3_b 9.745  6 xr3_c 9.74
+    7 xr4_a 9.745  8 xr4_b 9.745  9 xr4_c 9.74
+    10 xr2_a 9.745  11 xr2_b 9.745  12 xr2_c 9.74
+    13 xr5_a 8.325  14 xr5_b 8.325  15 xr5_c 8.32
+    16 xr11_a 8.325  17 xr11_b 8.325  18 xr11_c 8.32
+    19 xr12_a 8.325  20 xr12_b 8.325  21 xr12_c 8.32
+    22 xr6_a 8.325  23 xr6_b 8.325  24 xr6_c 8.32
+    25 xr7_a 8.46  26 xr7_b 8.46  27 xr7_c 8.46
+    28 xr13_a 8.46  29 xr13_b 8.46  30 xr13_c 8.46
+    31 xr14_a 6.54  32 xr14_b 6.54
+    33 xr8_a 6.54  34 xr8_b 6.54
+    35 xr9 6.90  36 xr15 6.90  37 xr16 3.76  38 xr10 3.76
+    39 xdummy_39 3.76
+}
+foreach {i name l} $strips {column $i $name $l}
+
+# metal1 bridge between the heads of two neighbouring strips
+proc bridge_top {i} {
+    set x0 [expr {[column_x $i] - 0.295}]
+    set x1 [expr {[column_x [expr {$i + 1}]] + 0.295}]
+    rect metal1 $x0 [expr {$::poly_top - 1.2}] $x1 [expr {$::poly_top - 0.5}]
+}
+proc bridge_bottom {i} {
+    set j [expr {$i + 1}]
+    set low [expr {max([bottom_low $i], [bottom_low $j])}]
+    set high [expr {min([bottom_low $i], [bottom_low $j]) + 2.1}]
+    set x0 [expr {[column_x $i] - 0.295}]
+    set x1 [expr {[column_x $j] + 0.295}]
+    if {$high - $low < 0.6} {
+        set low [expr {$high - 0.6}]
     }
-    via $inner [row $band 1]
-    via $inner [row $band 4]
-    rect metal2 [expr {$inner - 0.13}] [row $band 1] [expr {$inner + 0.13}] [row $band 4]
-    rect metal1 $outer [expr {[row $band 2] - 0.295}] [expr {$outer + 0.5}] [expr {[row $band 3] + 0.295}]
+    rect metal1 $x0 [expr {$low + 0.1}] $x1 [expr {$high - 0.1}]
+}
 
-    # dummies to the li bars at both heads
-    foreach head [list [expr {$x + 0.8}] [expr {$x + $l + 2.8}]] {
-        rect locali $head [row $band 5] [expr {$head + 0.5}] [expr {[dict get $tie_above $band] + 0.085}]
-        rect locali $head [expr {[dict get $tie_below $band] - 0.085}] [expr {$head + 0.5}] [row $band 0]
+# serpentine joins inside each segment
+foreach i {1 4 13 16 25 28} {
+    bridge_bottom $i
+    bridge_top [expr {$i + 1}]
+}
+foreach i {7 10 19 22} {
+    bridge_top $i
+    bridge_bottom [expr {$i + 1}]
+}
+foreach i {31 33} {bridge_top $i}
+
+# joins between segments of one side that sit side by side
+foreach i {6 18 30 34 37} {bridge_bottom $i}
+foreach i {12 24 36} {bridge_top $i}
+
+# dummies to the substrate ring at both heads
+foreach {i ring_x} [list 0 0 39 $right_ring] {
+    set x [column_x $i]
+    foreach y [list [top_head $i] [bottom_head $i]] {
+        rect locali [expr {min($x, $ring_x)}] [expr {$y - 0.3}] [expr {max($x, $ring_x)}] [expr {$y + 0.3}]
     }
 }
 
-group xfixed 1 29.23 left
-group xbit4 1 24.97 right
-group xbit3 2 12.69 left
-group xbit2 2 6.54 right
-group xbit1 3 3.45 left
-group xbit0 3 1.88 right
-
-# Channel
-# Rows 1 and 2 cross the channel on metal1. Rows 3 and 4 run from their heads to
-# vertical metal2 spines, which carry the nodes between bands and land on the switches.
-set spine {source_p 32.59 source_n 33.3 step3_p 34.0 step3_n 35.2 step1_n 37.0 step1_p 38.2 tail 40.0}
-proc spine {net} {return [dict get $::spine $net]}
-proc line {band k} {
-    rect metal1 31.0 [expr {[row $band $k] - 0.115}] 41.8 [expr {[row $band $k] + 0.115}]
+# Jumpers under the array: middle_p (c3 to c10), middle4_p (c15 to c22)
+foreach {a b} {3 10 15 22} {
+    set y [expr {[bottom_low $a] + 0.5}]
+    via [column_x $a] $y h
+    via [column_x $b] $y h
+    hwire metal2 [column_x $a] [column_x $b] $y
 }
-proc stub {band k side net} {
-    set x [spine $net]
-    set y [row $band $k]
-    if {$side eq "left"} {
-        rect metal1 31.0 [expr {$y - 0.115}] [expr {$x + 0.16}] [expr {$y + 0.115}]
-    } else {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.115}] 41.8 [expr {$y + 0.115}]
+
+# step2_p: c27 bottom to c33 bottom, stepping up under the short strips
+set step2p_y [expr {[bottom_low 27] + 0.4}]
+via [column_x 27] $step2p_y h
+hwire metal2 [column_x 27] 40.0 $step2p_y
+vwire metal2 40.0 $step2p_y [expr {[bottom_low 33] + 0.5}]
+via 40.0 [expr {[bottom_low 33] + 0.5}]
+
+# step1_n: c32 bottom to c36 bottom
+set step1n_y [expr {[bottom_low 32] + 1.4}]
+via [column_x 32] $step1n_y h
+via [column_x 36] $step1n_y h
+hwire metal2 [column_x 32] [column_x 36] $step1n_y
+
+# Tracks over the top heads: each carries a step node to its lane at the switches.
+# A track that ends further right runs lower, so no lane crosses another track.
+set lane {step4_p 33.0 step4_n 33.6 step3_p 35.5 step3_n 36.3 step2_p 38.4 step2_n 39.2
+          step1_p 41.3 step1_n 42.1 step0_n 44.2 step0_p 45.0 tail 47.15}
+proc lane {net} {return [dict get $::lane $net]}
+foreach {net y columns} {
+    step3_n 12.75 {21 28}
+    step3_p 13.25 {24}
+    step4_n 13.75 {9 16}
+    step4_p 14.25 {13}
+} {
+    foreach i $columns {via [column_x $i] $y h}
+    hwire metal2 [column_x [lindex $columns 0]] [lane $net] $y
+}
+
+# step0_p: c35 top to c38 top under its lane
+via [column_x 35] 13.25 h
+via [column_x 38] 13.25 h
+hwire metal2 [column_x 35] [column_x 38] 13.25
+
+# Switches
+# Two rows of five, p side below, n side above, one column a bit; each row is the
+# ladder itself, so neighbouring switches share their node on metal1. Every node has
+# a lane of its own on metal2 down to the array.
+set row_p 16.0
+set row_n 18.3
+set bit_x {4 34.5 3 37.4 2 40.3 1 43.2 0 46.1}
+set chain_p {step4_p step3_p step2_p step1_p step0_p tail}
+set chain_n {step4_n step3_n step2_n step1_n step0_n tail}
+foreach {bit x} $bit_x {
+    place xswitch_${bit}p sky130_fd_pr__nfet_01v8 $x $row_p -0.365 -0.69 w 0.5 l 0.15 nf 1 guard 0
+    place xswitch_${bit}n sky130_fd_pr__nfet_01v8 $x $row_n -0.365 -0.69 w 0.5 l 0.15 nf 1 guard 0
+    # gates joined between the rows, and the trim line down to the bottom edge
+    rect metal1 [expr {$x - 0.145}] [expr {$row_p + 0.41}] [expr {$x + 0.145}] [expr {$row_n - 0.41}]
+    rect metal1 [expr {$x - 0.145}] [expr {$row_p - 0.75}] [expr {$x + 0.145}] [expr {$row_p - 0.41}]
+    rect metal1 [expr {$x - 0.145}] [expr {$row_n + 0.41}] [expr {$x + 0.145}] [expr {$row_n + 0.75}]
+    stack $x 17.15
+    rect metal3 [expr {$x - 0.15}] -0.085 [expr {$x + 0.15}] 17.15
+    port_label "trim\[$bit\]" metal3 [expr {$x - 0.15}] -0.085 [expr {$x + 0.15}] 0.5
+}
+foreach {row chain} [list $row_p $chain_p $row_n $chain_n] {
+    set k 0
+    foreach {bit x} $bit_x {
+        set left [lindex $chain $k]
+        set right [lindex $chain [expr {$k + 1}]]
+        rect metal1 [expr {[lane $left] - 0.2}] [expr {$row - 0.2}] [expr {$x - 0.105}] [expr {$row + 0.2}]
+        rect metal1 [expr {$x + 0.105}] [expr {$row - 0.2}] [expr {[lane $right] + 0.2}] [expr {$row + 0.2}]
+        incr k
     }
-    via $x $y h
+    foreach net $chain {via [lane $net] $row h}
 }
 
-# Switch: 0.5/0.15 on its side under a spine, source down to the row below, drain
-# up to the spine, gate out to a trim line at the given side
-proc trim_switch {name net band k gate_side} {
-    set x [spine $net]
-    set low [row $band $k]
-    set y [expr {$low + 0.085}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 0.5 l 0.15 nf 1 guard 0
-    select cell $name
-    rotate 90
-    move to [expr {$x - 0.69}]um ${y}um
-    select clear
-    rect metal1 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {$y + 0.26}]
-    rect metal1 [expr {$x - 0.74}] [expr {$y + 0.195}] [expr {$x - 0.41}] [expr {$y + 0.535}]
-    rect metal1 [expr {$x + 0.41}] [expr {$y + 0.195}] [expr {$x + 0.74}] [expr {$y + 0.535}]
-    via $x [expr {$y + 0.585}] h
-    set gate [expr {$x + ($gate_side eq "right" ? 0.625 : -0.625)}]
-    stack $gate [expr {$y + 0.365}]
-    return [list $gate [expr {$y + 0.365}]]
+# lanes from the rows down to the array
+foreach {net low} [list \
+    step4_p 14.25 step4_n 13.75 step3_p 13.25 step3_n 12.75 \
+    step0_p 13.25 step0_n [expr {$poly_top - 0.6}] tail 2.0] {
+    set high [expr {[string match *_p $net] ? $row_p : $row_n}]
+    vwire metal2 [lane $net] $low $high
 }
+via [lane step0_n] [expr {$poly_top - 0.6}]
 
-foreach band {1 2 3} {
-    line $band 1
-    line $band 2
+# Lanes of the bottom nodes ride down the array on metal3
+proc riser {net y_land} {
+    set x [lane $net]
+    set high [expr {[string match *_p $net] ? $::row_p : $::row_n}]
+    vwire metal2 $x 15.2 $high
+    hop $x 15.2
+    vwire metal3 $x $y_land 15.2 0.15
+    hop $x $y_land
 }
-stub 1 4 left source_p
-stub 1 3 left source_n
-stub 1 4 right step3_p
-stub 1 3 right step3_n
-stub 2 4 left step3_p
-stub 2 3 left step3_n
-stub 2 4 right step1_p
-stub 2 3 right step1_n
-stub 3 4 left step1_p
-stub 3 3 left step1_n
-stub 3 4 right tail
-stub 3 3 right tail
+riser step2_p $step2p_y
+riser step1_n $step1n_y
+riser step2_n 4.3
+hwire metal2 [column_x 31] [lane step2_n] 4.3
+via [column_x 31] 4.3 h
+riser step1_p 4.6
+hwire metal2 [column_x 35] [lane step1_p] 4.6
+via [column_x 35] 4.6 h
 
-# Switches by bit: p between rows 1 and 2, n between rows 2 and 3
-set gate(4p) [trim_switch xswitch_4p step3_p 1 1 right]
-set gate(4n) [trim_switch xswitch_4n step3_n 1 2 left]
-set gate(3p) [trim_switch xswitch_3p step3_p 2 1 right]
-set gate(3n) [trim_switch xswitch_3n step3_n 2 2 left]
-set gate(2p) [trim_switch xswitch_2p step1_p 2 1 left]
-set gate(2n) [trim_switch xswitch_2n step1_n 2 2 right]
-set gate(1p) [trim_switch xswitch_1p step1_p 3 1 left]
-set gate(1n) [trim_switch xswitch_1n step1_n 3 2 right]
-set gate(0p) [trim_switch xswitch_0p tail 3 1 right]
-set gate(0n) [trim_switch xswitch_0n tail 3 2 right]
-
-# Spines
-proc riser {net y0 y1} {
-    set x [spine $net]
-    rect metal2 [expr {$x - 0.14}] [expr {min($y0, $y1) - 0.13}] [expr {$x + 0.14}] [expr {max($y0, $y1) + 0.13}]
-}
-riser source_p [row 1 4] 9.0
-riser source_n [row 1 3] 9.84
-riser step3_p [row 1 4] [expr {[row 2 1] + 0.67}]
-riser step3_n [row 1 3] [expr {[row 2 2] + 0.67}]
-riser step1_p [row 2 4] [expr {[row 3 1] + 0.67}]
-riser step1_n [row 2 3] [expr {[row 3 2] + 0.67}]
-
-# Trim lines on metal3 down to the bottom edge. Bits 4 and 2 step aside in the gaps
-# between bands, because bits 3 and 1 use the same columns below them.
-set bottom_edge -20.1
-proc trim_line {x0 x1 y_top y_jog} {
-    set h 0.15
-    rect metal3 [expr {$x0 - $h}] $y_jog [expr {$x0 + $h}] $y_top
-    rect metal3 [expr {min($x0, $x1) - $h}] [expr {$y_jog - $h}] [expr {max($x0, $x1) + $h}] [expr {$y_jog + $h}]
-    rect metal3 [expr {$x1 - $h}] $::bottom_edge [expr {$x1 + $h}] $y_jog
-}
-set trim_x {4 30.0 3 34.6 2 43.5 1 37.6 0 40.625}
-trim_line 34.6 30.0 [lindex $gate(4n) 1] 0.4
-trim_line 34.6 34.6 [lindex $gate(3n) 1] -10.0
-trim_line 37.6 43.5 [lindex $gate(2n) 1] -7.6
-trim_line 37.6 37.6 [lindex $gate(1n) 1] -14.0
-trim_line 40.625 40.625 [lindex $gate(0n) 1] -14.0
-foreach bit {4 3 2 1 0} {
-    set x [dict get $trim_x $bit]
-    port_label "trim\[$bit\]" metal3 [expr {$x - 0.15}] $bottom_edge [expr {$x + 0.15}] [expr {$bottom_edge + 0.6}]
-}
-
-# Bias diode and tail below band 3
-# The tail's drain sits under the tail spine.
-set bias_y -17.2
-set tail_x [expr {[spine tail] + 2.145}]
-set diode_x [expr {$tail_x - 5.0}]
+# Tail and bias diode under the short strips
+# M5 drains into the tail node through the lane at the right edge, M6 is the diode.
+set bias_y 1.6
+set diode_x 39.6
+set tail_x 45.0
 place xm6 sky130_fd_pr__nfet_01v8 $diode_x $bias_y -2.29 -1.285 w 2 l 4 nf 1 guard 0 botc 0
 place xm5 sky130_fd_pr__nfet_01v8 $tail_x $bias_y -2.29 -1.285 w 2 l 4 nf 1 guard 0 botc 0
-rect metal1 [expr {$diode_x - 1.98}] [expr {$bias_y + 1.005}] [expr {$tail_x + 1.98}] [expr {$bias_y + 1.45}]
+rect metal1 [expr {$diode_x - 1.98}] [expr {$bias_y + 1.005}] $right_ring [expr {$bias_y + 1.235}]
 rect metal1 [expr {$diode_x + 2.03}] [expr {$bias_y + 0.8}] [expr {$diode_x + 2.26}] [expr {$bias_y + 1.1}]
-pin ibias metal1 [expr {$diode_x - 0.9}] [expr {$bias_y + 1.005}] [expr {$diode_x + 0.1}] [expr {$bias_y + 1.45}]
-rect metal1 [expr {$tail_x - 2.295}] [expr {$bias_y - 1.95}] [expr {$tail_x - 1.995}] [expr {$bias_y - 0.9}]
-via [spine tail] [expr {$bias_y - 1.75}]
-riser tail [row 3 4] [expr {$bias_y - 1.75}]
-rect locali [expr {$diode_x - 2.23}] $bottom_ring [expr {$diode_x - 2.06}] $bias_y
-rect locali [expr {$tail_x + 2.06}] $bottom_ring [expr {$tail_x + 2.23}] $bias_y
+pin ibias metal1 [expr {$right_ring - 0.6}] [expr {$bias_y + 1.005}] [expr {$right_ring + 0.085}] [expr {$bias_y + 1.235}]
+rect locali [expr {$diode_x - 2.23}] 0 [expr {$diode_x - 2.06}] $bias_y
+rect locali [expr {$tail_x - 2.23}] 0 [expr {$tail_x - 2.06}] $bias_y
+via [lane tail] 2.0
+set tail_head [expr {[bottom_low 38] + 0.6}]
+via [column_x 38] $tail_head h
+hwire metal2 [column_x 38] [lane tail] $tail_head
+
+# Input pair
+# Row 1 is A B B A, row 2 B A A B. The B gates (inn) face outwards and the A gates
+# (inp) meet in the channel. out leaves row 1 upwards and row 2 downwards to the two
+# tracks that meet at the left edge; mirror leaves both rows into the channel and
+# runs right to the load's outer mirror drain, so the two never meet.
+set row1 21.82
+set row2 18.0
+set dummy_x 4.4
+set single_x [expr {$dummy_x + 5.43}]
+set double_x [expr {$dummy_x + 13.005}]
+set single_r [expr {$dummy_x + 20.58}]
+set dummy_r [expr {$dummy_x + 26.01}]
+set single {sky130_fd_pr__nfet_01v8_lvt -2.29 -1.785 w 3 l 4 nf 1 guard 0}
+set double_top {sky130_fd_pr__nfet_01v8_lvt -4.435 -1.785 w 3 l 4 nf 2 guard 0}
+place xdummy_1l {*}[lreplace $single 1 0 $dummy_x $row1] topc 0
+place xa_1l {*}[lreplace $single 1 0 $single_x $row1] topc 0
+place xbb_1 {*}[lreplace $double_top 1 0 $double_x $row1] botc 0
+place xa_1r {*}[lreplace $single 1 0 $single_r $row1] topc 0
+place xdummy_1r {*}[lreplace $single 1 0 $dummy_r $row1] topc 0
+place xdummy_2l {*}[lreplace $single 1 0 $dummy_x $row2] botc 0
+place xb_2l {*}[lreplace $single 1 0 $single_x $row2] topc 0
+place xaa_2 {*}[lreplace $double_top 1 0 $double_x $row2] botc 0
+place xb_2r {*}[lreplace $single 1 0 $single_r $row2] topc 0
+place xdummy_2r {*}[lreplace $single 1 0 $dummy_r $row2] botc 0
+
+set strip_l [expr {$single_x - 2.145}]
+set strip_li [expr {$single_x + 2.145}]
+set strip_ri [expr {$single_r - 2.145}]
+set strip_r [expr {$single_r + 2.145}]
+set double_l [expr {$double_x - 4.29}]
+set double_r [expr {$double_x + 4.29}]
+
+# Dummies: gates, drains and sources on one metal1 band in the channel, tied to the
+# ring on li at the left and on metal1 up to the ring's top side at the right
+foreach x [list $dummy_x $dummy_r] {
+    rect metal1 [expr {$x - 2.26}] [expr {$row2 + 1.3}] [expr {$x + 2.26}] [expr {$row1 - 1.3}]
+}
+foreach y [list $row1 $row2] {
+    rect locali 0 [expr {$y - 0.1}] [expr {$dummy_x - 2.145}] [expr {$y + 0.1}]
+}
+rect metal1 [expr {$dummy_r + 2.03}] [expr {$row1 + 1.5}] [expr {$dummy_r + 2.26}] $top_ring
+rect metal1 [expr {$dummy_r + 1.945}] [expr {$top_ring - 0.25}] [expr {$dummy_r + 2.345}] [expr {$top_ring + 0.145}]
+rect mcon [expr {$dummy_r + 2.06}] [expr {$top_ring - 0.085}] [expr {$dummy_r + 2.23}] [expr {$top_ring + 0.085}]
+
+# inp: A gates of row 1 (bottom pads) and of row 2 (top pads) joined through the
+# channel, stepping between the neighbouring strips
+set inp_low [expr {$row2 + 1.505}]
+set inp_high [expr {$row1 - 1.505}]
+rect metal1 [expr {$single_x - 1.98}] [expr {$row1 - 1.735}] 12.8 $inp_high
+rect metal1 12.3 $inp_low 12.8 $inp_high
+rect metal1 12.3 $inp_low 22.5 [expr {$row2 + 1.735}]
+rect metal1 22.0 $inp_low 22.5 $inp_high
+rect metal1 22.0 [expr {$row1 - 1.735}] [expr {$single_r + 1.98}] $inp_high
+via 26.5 [expr {$row1 - 1.62}] h
+hwire metal2 26.5 $right_ring [expr {$row1 - 1.62}]
+pin inp metal2 [expr {$right_ring - 0.6}] [expr {$row1 - 1.76}] [expr {$right_ring + 0.085}] [expr {$row1 - 1.48}]
+
+# inn: B gates on bars above row 1 and below row 2, joined by a metal1 lane at the left
+set inn_x 1.45
+rect metal1 [expr {$double_x - 4.125}] [expr {$row1 + 1.505}] [expr {$double_x + 4.125}] [expr {$row1 + 2.3}]
+rect metal1 [expr {$inn_x - 0.15}] [expr {$row1 + 2.0}] [expr {$double_x + 4.125}] [expr {$row1 + 2.3}]
+foreach x [list $single_x $single_r] {
+    rect metal1 [expr {$x - 1.98}] [expr {$row2 - 2.3}] [expr {$x + 1.98}] [expr {$row2 - 1.505}]
+}
+rect metal1 [expr {$inn_x - 0.15}] [expr {$row2 - 2.3}] [expr {$single_r + 1.98}] [expr {$row2 - 2.0}]
+rect metal1 [expr {$inn_x - 0.15}] 14.7 [expr {$inn_x + 0.15}] [expr {$row1 + 2.3}]
+via $inn_x 14.85 h
+pin inn metal2 -0.085 14.71 $inn_x 14.99
+
+# out: row 1's B drain up to the upper track, row 2's B drains down to the lower
+# track, both tracks to a lane at the left edge with the pin
+set out_x 0.75
+set out_low 15.3
+set out_high [expr {$row1 + 2.75}]
+via $double_x [expr {$row1 + 1.2}]
+vwire metal2 $double_x [expr {$row1 + 1.2}] $out_high
+foreach x [list $strip_l $strip_r] {
+    via $x [expr {$row2 - 1.0}]
+    vwire metal2 $x $out_low [expr {$row2 - 1.0}]
+}
+hwire metal2 $out_x $strip_r $out_low
+vwire metal2 $out_x $out_low $out_high
+pin out metal2 -0.085 19.86 $out_x 20.14
+
+# mirror: A drains of both rows into a metal3 track in the channel. The track keeps to
+# the side of the channel where the A gates' inp pads are, so that it never passes over
+# the ends of the B gates (inn).
+set mirror_low 19.62
+set mirror_y [expr {$row1 - 1.62}]
+set mirror_jog 22.1
+stack $strip_li [expr {$row1 - 1.05}]
+vwire metal3 $strip_li $mirror_low [expr {$row1 - 1.05}] 0.15
+stack $strip_ri [expr {$row1 - 1.05}]
+vwire metal3 $strip_ri $mirror_y [expr {$row1 - 1.05}] 0.2
+via $double_x [expr {$row2 + 1.1}]
+vwire metal2 $double_x [expr {$row2 + 1.1}] $mirror_low
+hop $double_x $mirror_low
+hwire metal3 $strip_li $mirror_jog $mirror_low 0.15
+vwire metal3 $mirror_jog $mirror_low $mirror_y 0.15
+
+# Sources on metal3 bars across each row, down to the array's first strips at the left.
+# The source_p bars cross the source_n lane on a short metal2 bridge.
+set source_p_x [column_x 1]
+set source_n_x [column_x 4]
+foreach {row net y strips} [list \
+    $row1 source_n [expr {$row1 - 0.25}] [list $double_l $double_r] \
+    $row1 source_p [expr {$row1 + 0.7}] [list $strip_l $strip_r] \
+    $row2 source_n [expr {$row2 - 0.7}] [list $strip_li $strip_ri] \
+    $row2 source_p [expr {$row2 + 0.4}] [list $double_l $double_r]] {
+    foreach x $strips {stack $x $y}
+    if {$net eq "source_n"} {
+        hwire metal3 $source_n_x [lindex $strips end] $y 0.15
+    } else {
+        hwire metal3 $source_p_x [expr {$source_n_x - 0.8}] $y 0.15
+        hop [expr {$source_n_x - 0.8}] $y
+        hwire metal2 [expr {$source_n_x - 0.8}] [expr {$source_n_x + 0.8}] $y
+        hop [expr {$source_n_x + 0.8}] $y
+        hwire metal3 [expr {$source_n_x + 0.8}] [lindex $strips end] $y 0.15
+    }
+}
+foreach {x top} [list $source_p_x [expr {$row1 + 0.7}] $source_n_x [expr {$row1 - 0.25}]] {
+    stack $x 13.0
+    vwire metal3 $x 13.0 $top 0.15
+}
 
 # PMOS load
-# Eighteen fingers of w 10 l 2 in one diffusion, a dummy at each end with every
-# terminal on vdd. The even strips and both ends are vdd, the odd ones drains, each
-# shared by two fingers: mirror, out, out, mirror, mirror, out, out, mirror from the
-# left, so M3 and M4 share one centroid. The well edge is 2.5 um from the dummies'
-# outer gate edges. Every strip is left on li and each drain gets one contact at its
-# foot, because full-length metal1 strips beside the mirror's gates added several fF
-# from vmem to the mirror, which follows the rail.
-set load_y 28.4
-place xload sky130_fd_pr__pfet_01v8 $centre $load_y -20.935 -5.32 w 10 l 2 nf 18 guard 0 topc 0 viadrn 0 viasrc 0
-rect locali -1.075 23.175 -0.845 23.6
-rect locali 40.085 23.175 40.315 23.6
+# Eighteen fingers of w 10 l 2 in one diffusion, a dummy at each end with every terminal
+# on vdd. Drains from the left: mirror, out, out, mirror, mirror, out, out, mirror. The
+# gates are contacted on top, where the mirror drains join their bar and the sources
+# rise to the vdd rail on metal2. The out drains leave at the bottom only, straight down
+# to the upper out track, and the pair's mirror comes up on metal3 to the outermost mirror
+# drain at the right, clear of every out drain.
+set load_x 23.9
+set load_y 32.35
+place xload sky130_fd_pr__pfet_01v8 $load_x $load_y -20.935 -5.49 w 10 l 2 nf 18 guard 0 botc 0 viadrn 0 viasrc 0 diffcov 4
+proc strip {k} {return [expr {$::load_x + 2.29 * $k}]}
+set strip_top [expr {$load_y + 4.5}]
+set strip_bottom [expr {$load_y - 4.9}]
+set gate_bar [expr {$load_y + 5.025}]
+set rail_low 38.3
+
+rect metal1 [expr {[strip -8] + 0.165}] $gate_bar [expr {[strip 8] - 0.165}] [expr {$gate_bar + 0.425}]
+foreach k {-7 -1 1 7} {
+    drain [strip $k] $strip_top
+    vwire metal2 [strip $k] $strip_top [expr {$gate_bar + 0.225}]
+    via [strip $k] [expr {$gate_bar + 0.225}]
+}
+foreach k {-9 -8 -6 -4 -2 0 2 4 6 8 9} {
+    drain [strip $k] $strip_top
+    vwire metal2 [strip $k] $strip_top [expr {$rail_low + 0.3}]
+    via [strip $k] [expr {$rail_low + 0.3}]
+}
+foreach x [list [expr {([strip -9] + [strip -8]) / 2.0}] [expr {([strip 8] + [strip 9]) / 2.0}]] {
+    via $x [expr {$gate_bar + 0.115}] h
+    vwire metal2 $x [expr {$gate_bar + 0.115}] [expr {$rail_low + 0.3}]
+    via $x [expr {$rail_low + 0.3}]
+}
+foreach k {-5 -3 3 5} {
+    drain [strip $k] $strip_bottom
+    vwire metal2 [strip $k] $out_high $strip_bottom
+}
+hwire metal2 $out_x [strip 5] $out_high
+
+set mirror_x [strip 7]
+drain $mirror_x $strip_bottom
+vwire metal2 $mirror_x 26.9 $strip_bottom
+hop $mirror_x 26.9
+vwire metal3 $mirror_x $mirror_y 26.9 0.15
+hwire metal3 $mirror_jog $mirror_x $mirror_y 0.15
 
 # Rings and well
-ring $left_ring $bottom_ring $right_ring 20.9 psc psd
-tap 38.9 10.3 38.9 20.9 1 psc psd
-rect nwell -3.345 21.635 42.585 34.765
-ring $left_ring 21.9 42.32 34.5 nsc nsd
+# A vss plate on metal1 covers the ring's top side and the well's margin under the out
+# drains, so that neither the out track nor the drains' risers see the well.
+ring 0 0 $right_ring $top_ring psc psd
+rect metal1 0.3 [expr {$top_ring - 0.145}] 37.0 [expr {$strip_bottom - 0.33}]
+rect mcon 0.4 [expr {$top_ring - 0.085}] 36.9 [expr {$top_ring + 0.085}]
+rect nwell 0.935 $well_bottom 46.865 $well_top
+ring 1.2 $load_ring_bottom 46.6 $load_ring_top nsc nsd
 
-# vss ties: pair dummies (gate, drain, source)
-foreach x [list $dummy_left $dummy_right] {
-    rect metal1 [expr {$x - 2.26}] 15.55 [expr {$x + 2.26}] 16.3
-    rect metal1 [expr {$x - 2.26}] 13.2 [expr {$x + 2.26}] 13.95
-}
-rect locali $left_ring 17.4 1.54 17.6
-rect locali $left_ring 11.9 1.54 12.1
-rect locali 37.7 17.4 38.9 17.6
-rect locali 37.7 11.9 38.9 12.1
-
-# vdd ties: load sources and both dummies up to the ring
-foreach k {-9 -8 -6 -4 -2 0 2 4 6 8 9} {
-    set x [expr {$centre + 2.29 * $k}]
-    rect locali [expr {$x - 0.085}] 33.5 [expr {$x + 0.085}] 34.5
-}
-
-# Gates in the channel
-# inn joins the B gates on a bar over row 2, inp the A gates on a bar under row 1; each
-# row's shared-diffusion pair reaches the far bar through a metal2 jumper.
-rect metal1 15.495 13.505 23.745 13.95
-rect metal1 15.495 15.55 23.745 15.995
-rect metal1 10.45 13.5 10.75 14.55
-rect metal1 28.49 13.5 28.79 14.55
-rect metal1 10.45 14.25 28.79 14.55
-rect metal1 10.45 14.85 10.75 15.9
-rect metal1 28.49 14.85 28.79 15.9
-rect metal1 10.45 14.85 28.79 15.15
-via 22.6 15.75
-via 22.6 14.4 h
-rect metal2 22.47 14.4 22.73 15.75
-via 21.0 13.73
-via 21.0 15.0 h
-rect metal2 20.87 13.73 21.13 15.0
-pin inp metal1 11.5 14.85 12.5 15.15
-
-# source_n: each row 1 B source down to the row 2 B source beside it
-foreach {upper lower lane} {15.33 12.745 14.04  23.91 26.495 25.2} {
-    via $upper 17.0 h
-    via $lower 12.5 h
-    rect metal2 [expr {min($upper, $lane)}] 16.87 [expr {max($upper, $lane)}] 17.13
-    rect metal2 [expr {min($lower, $lane)}] 12.37 [expr {max($lower, $lane)}] 12.63
-    rect metal2 [expr {$lane - 0.14}] 12.37 [expr {$lane + 0.14}] 17.13
-}
-
-# source_p: row 1 A sources down the outer lanes on metal1
-foreach {strip lane} {8.455 6.65  30.785 32.59} {
-    rect metal1 [expr {min($strip, $lane) - 0.15}] 17.35 [expr {max($strip, $lane) + 0.15}] 17.65
-    rect metal1 [expr {$lane - 0.15}] 8.84 [expr {$lane + 0.15}] 17.65
-    via $lane 9.0
-}
-
-# Row 2 sources down to their tracks: source_p at 9.0, source_n at 9.7
-foreach {strip y} {15.33 9.0  23.91 9.0  12.745 9.7  26.495 9.7} {
-    rect metal1 [expr {$strip - 0.115}] [expr {$y - 0.16}] [expr {$strip + 0.115}] 10.4
-    via $strip $y
-}
-rect metal2 6.52 8.86 32.72 9.14
-rect metal2 12.6 9.56 33.44 9.84
-
-# mirror: row 2 shared drain up over the left B finger of row 1
-via $centre 12.0 h
-rect metal2 17.5 11.87 $centre 12.13
-rect metal2 17.37 12.0 17.63 19.45
-via 17.5 19.45
-
-# mirror: row 1 A drains and the trunk up to the load's gate bar
-rect metal1 12.63 19.1 12.86 19.6
-rect metal1 12.63 19.3 14.65 19.6
-rect metal1 14.35 19.3 14.65 22.8
-rect metal1 26.38 19.1 26.61 19.6
-rect metal1 24.59 19.3 26.61 19.6
-rect metal1 24.59 19.3 24.89 22.8
-rect metal1 17.37 19.29 17.63 22.8
-rect metal1 1.465 22.75 37.775 23.375
-foreach k {-7 -1 1 7} {
-    set x [expr {$centre + 2.29 * $k}]
-    drain $x [expr {$load_y - 4.5}]
-    via $x 23.05
-    rect metal2 [expr {$x - 0.13}] 23.05 [expr {$x + 0.13}] [expr {$load_y - 4.5}]
-}
-
-# out: row 2 B drains to a track under row 2 and up the right lane to a track over row 1
-via 8.455 12.0 h
-rect metal2 8.325 10.16 8.585 12.13
-rect metal2 8.325 10.16 31.88 10.44
-via 30.785 12.0 h
-rect metal2 30.785 11.87 31.74 12.13
-rect metal2 31.6 10.16 31.88 20.14
-via $centre 18.9
-rect metal2 19.49 18.9 19.75 20.14
-
-# out: each load drain straight down across both rings to the track
-foreach k {-5 -3 3 5} {
-    set x [expr {$centre + 2.29 * $k}]
-    drain $x [expr {$load_y - 4.5}]
-    rect metal2 [expr {$x - 0.13}] 19.86 [expr {$x + 0.13}] [expr {$load_y - 4.5}]
-}
-
-# vmem pins
-# out and inn are both vmem, joined by the follower outside the block, so both leave
-# at the left edge on metal2 with nothing of vdd beside or over them.
-rect metal2 -3.3 19.86 31.88 20.14
-pin out metal2 -3.3 19.86 -2.6 20.14
-via 10.6 14.4 h
-rect metal2 -3.3 14.27 10.6 14.53
-pin inn metal2 -3.3 14.27 -2.6 14.53
-
-# Supply pins on the rings
-pin vdd metal1 18.5 34.355 20.7 34.645
-rect mcon 18.56 34.415 20.64 34.585
-pin vss metal1 10.0 [expr {$bottom_ring - 0.145}] 12.2 [expr {$bottom_ring + 0.145}]
-rect mcon 10.06 [expr {$bottom_ring - 0.085}] 12.14 [expr {$bottom_ring + 0.085}]
+# Supply rails and pins: vdd along the top edge, vss along the bottom
+rect metal1 0.935 $rail_low 46.865 [expr {$load_ring_top + 0.15}]
+rect mcon 1.5 [expr {$load_ring_top - 0.085}] 46.3 [expr {$load_ring_top + 0.085}]
+port_label vdd metal1 0.935 $rail_low 46.865 [expr {$load_ring_top + 0.15}]
+rect metal1 -0.085 -0.145 [expr {$right_ring + 0.085}] 0.145
+rect mcon 0.3 -0.085 [expr {$right_ring - 0.3}] 0.085
+port_label vss metal1 -0.085 -0.145 [expr {$right_ring + 0.085}] 0.145
 
 gds write leak_ota.gds
 quit -noprompt

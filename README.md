@@ -141,7 +141,7 @@ Each block is a Magic Tcl script in `layout/`, which places the kit's own device
 | Block | Layout | Area | Row on the block alone (tt, ss_cold, ff_hot) |
 |---|---|---|---|
 | bias_mirror | seven NMOS units common-centroid in two rows with end dummies and their cascodes in the same order, four PMOS units interdigitated with dummies in their own well ring, resistors with end dummies | 2314 um2 | ileak 0.501, 0.500, 0.504 uA (`bias`) |
-| leak_ota | pair ABBA over BAAB with end dummies, fixed resistors and trim segments interdigitated in groups with dummies, load of 18 fingers with a dummy at each end and its well edge 2.5 um from the outer gates, out and inn at the left edge on metal2, trim pins on metal3 at the bottom | 4123 um2 | tau 0.948, 1.177, 0.777 us rising (`tau`) |
+| leak_ota | pair ABBA over BAAB with end dummies, every resistor segment a serpentine of parallel strips in one array with end dummies, both sides interleaved, load of 18 fingers with a dummy at each end and its well edge 2.5 um from the outer gates, out and inn at the left edge on metal2 with no vdd or mirror wiring beside them, trim pins on metal3 at the bottom, inp and ibias at the right edge | 1909 um2 | tau 0.949, 1.178, 0.777 us rising (`tau`) |
 | membrane | four MIM units in a 2 x 2 array on one vss bottom plate, no vdd on metal4 or metal5 over it, input mirror ABBA with dummies, steered test source, vmem at the right edge on metal2 | 2346 um2 | test current 1.93 to 2.10 uA (`test`), kick within 0.16 mV (`kick`) |
 | threshold_comparator | pair ABBA and load ABBA each with a dummy at both ends of its own diffusion, tail as four 2/2 fingers beside its 2/2 diode, inp at the bottom edge on metal2 | 282 um2 | delay 18.1, 19.3, 16.4 ns (`delay`) |
 | refractory_oneshot | MIM timer, ramp mirror in 2/2 fingers, hold gate in two fingers with vmem on the shared drain, vmem at the right edge on metal2 | 816 um2 | refractory 0.555, 0.662, 0.455 us (`oneshot`) |
