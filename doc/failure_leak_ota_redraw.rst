@@ -22,3 +22,18 @@ vmem beside the n-well
 ----------------------
 
 About 1.2 fF from out to vdd came from the out risers that cross the well's margin and from the upper out track, 1.2 um below the well. A metal1 plate on vss now covers the substrate ring's top side and the well's margin under the out drains. Magic still finds 0.72 fF, of which about 0.46 fF is fringe from the upper out track to the well through the plate, within the 8 um side halo of the extraction rules; moving the track 0.45 um further away took off only 0.07 fF.
+
+Trim lengths: short strips over the bias diode
+----------------------------------------------
+
+The redraw was made with the trim's first lengths. With the span moved to
+R x 0.526 (note Leak trim: no range left at ss_cold) the segments of bits 2
+and 1 grew by about 1 um, and their bottom heads came down onto the bias
+diode and the tail, which shorted step nodes to their terminals. The
+substrate ring's bottom side now lies 1 um lower, with the two devices, and
+the landings of the step lanes follow the heads' new heights. Where two
+neighbouring strips now differ so much that their heads no longer overlap
+(bit 3 beside bit 2), the join is a bar in the lower head with a metal1 drop
+from the higher one. The block is 48.17 x 40.63 um, and ``tau`` at tt on
+code 19 gives 0.939 and 0.950 us against 0.938 and 0.949 us on the old
+code 22.

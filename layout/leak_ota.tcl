@@ -47,6 +47,10 @@ proc vwire {layer x y0 y1 {half 0.14}} {
 # The substrate ring runs round the array, the pair and the switches; the load's n-well
 # with its own ring sits on top of it.
 set right_ring 47.75
+# the ring's bottom side sits 1 um below the array's origin, for the bias diode and
+# tail under the trim's short segments
+set base -1.0
+set bias_y 0.6
 set top_ring 25.17
 set well_bottom 25.905
 set load_ring_bottom 26.17
@@ -77,21 +81,21 @@ proc bottom_low {i} {return [expr {$::array_top - $::length($i) - 4.335}]}
 proc bottom_head {i} {return [expr {[bottom_low $i] + 1.05}]}
 
 set strips {
-    0 xdummy_0 9.745
-    1 xr1_a 9.745  2 xr1_b 9.745  3 xr1_c 9.74
-    4 xr3_a 9.745  5 xr3_b 9.745  6 xr3_c 9.74
-    7 xr4_a 9.745  8 xr4_b 9.745  9 xr4_c 9.74
-    10 xr2_a 9.745  11 xr2_b 9.745  12 xr2_c 9.74
-    13 xr5_a 8.325  14 xr5_b 8.325  15 xr5_c 8.32
-    16 xr11_a 8.325  17 xr11_b 8.325  18 xr11_c 8.32
-    19 xr12_a 8.325  20 xr12_b 8.325  21 xr12_c 8.32
-    22 xr6_a 8.325  23 xr6_b 8.325  24 xr6_c 8.32
-    25 xr7_a 8.46  26 xr7_b 8.46  27 xr7_c 8.46
-    28 xr13_a 8.46  29 xr13_b 8.46  30 xr13_c 8.46
-    31 xr14_a 6.54  32 xr14_b 6.54
-    33 xr8_a 6.54  34 xr8_b 6.54
-    35 xr9 6.90  36 xr15 6.90  37 xr16 3.76  38 xr10 3.76
-    39 xdummy_39 3.76
+    0 xdummy_0 7.235
+    1 xr1_a 7.235  2 xr1_b 7.235  3 xr1_c 7.23
+    4 xr3_a 7.235  5 xr3_b 7.235  6 xr3_c 7.23
+    7 xr4_a 7.235  8 xr4_b 7.235  9 xr4_c 7.23
+    10 xr2_a 7.235  11 xr2_b 7.235  12 xr2_c 7.23
+    13 xr5_a 9.615  14 xr5_b 9.615  15 xr5_c 9.62
+    16 xr11_a 9.615  17 xr11_b 9.615  18 xr11_c 9.62
+    19 xr12_a 9.615  20 xr12_b 9.615  21 xr12_c 9.62
+    22 xr6_a 9.615  23 xr6_b 9.615  24 xr6_c 9.62
+    25 xr7_a 9.755  26 xr7_b 9.755  27 xr7_c 9.75
+    28 xr13_a 9.755  29 xr13_b 9.755  30 xr13_c 9.75
+    31 xr14_a 7.51  32 xr14_b 7.51
+    33 xr8_a 7.51  34 xr8_b 7.51
+    35 xr9 7.88  36 xr15 7.88  37 xr16 4.27  38 xr10 4.27
+    39 xdummy_39 4.27
 }
 foreach {i name l} $strips {column $i $name $l}
 
@@ -107,10 +111,16 @@ proc bridge_bottom {i} {
     set high [expr {min([bottom_low $i], [bottom_low $j]) + 2.1}]
     set x0 [expr {[column_x $i] - 0.295}]
     set x1 [expr {[column_x $j] + 0.295}]
-    if {$high - $low < 0.6} {
-        set low [expr {$high - 0.6}]
+    if {$high - $low >= 0.6} {
+        rect metal1 $x0 [expr {$low + 0.1}] $x1 [expr {$high - 0.1}]
+        return
     }
-    rect metal1 $x0 [expr {$low + 0.1}] $x1 [expr {$high - 0.1}]
+    # heads of strips of very different length: a bar in the lower head and a
+    # metal1 drop from the higher one
+    set bar_high [expr {$high - 0.1}]
+    rect metal1 $x0 [expr {$bar_high - 0.6}] $x1 $bar_high
+    set k [expr {[bottom_low $i] > [bottom_low $j] ? $i : $j}]
+    rect metal1 [expr {[column_x $k] - 0.295}] [expr {$bar_high - 0.6}] [expr {[column_x $k] + 0.295}] [expr {$low + 0.5}]
 }
 
 # serpentine joins inside each segment
@@ -152,7 +162,7 @@ vwire metal2 40.0 $step2p_y [expr {[bottom_low 33] + 0.5}]
 via 40.0 [expr {[bottom_low 33] + 0.5}]
 
 # step1_n: c32 bottom to c36 bottom
-set step1n_y [expr {[bottom_low 32] + 1.4}]
+set step1n_y [expr {[bottom_low 32] + 1.25}]
 via [column_x 32] $step1n_y h
 via [column_x 36] $step1n_y h
 hwire metal2 [column_x 32] [column_x 36] $step1n_y
@@ -194,8 +204,8 @@ foreach {bit x} $bit_x {
     rect metal1 [expr {$x - 0.145}] [expr {$row_p - 0.75}] [expr {$x + 0.145}] [expr {$row_p - 0.41}]
     rect metal1 [expr {$x - 0.145}] [expr {$row_n + 0.41}] [expr {$x + 0.145}] [expr {$row_n + 0.75}]
     stack $x 17.15
-    rect metal3 [expr {$x - 0.15}] -0.085 [expr {$x + 0.15}] 17.15
-    port_label "trim\[$bit\]" metal3 [expr {$x - 0.15}] -0.085 [expr {$x + 0.15}] 0.5
+    rect metal3 [expr {$x - 0.15}] [expr {$base - 0.085}] [expr {$x + 0.15}] 17.15
+    port_label "trim\[$bit\]" metal3 [expr {$x - 0.15}] [expr {$base - 0.085}] [expr {$x + 0.15}] [expr {$base + 0.5}]
 }
 foreach {row chain} [list $row_p $chain_p $row_n $chain_n] {
     set k 0
@@ -212,7 +222,7 @@ foreach {row chain} [list $row_p $chain_p $row_n $chain_n] {
 # lanes from the rows down to the array
 foreach {net low} [list \
     step4_p 14.25 step4_n 13.75 step3_p 13.25 step3_n 12.75 \
-    step0_p 13.25 step0_n [expr {$poly_top - 0.6}] tail 2.0] {
+    step0_p 13.25 step0_n [expr {$poly_top - 0.6}] tail [expr {$bias_y + 0.4}]] {
     set high [expr {[string match *_p $net] ? $row_p : $row_n}]
     vwire metal2 [lane $net] $low $high
 }
@@ -229,16 +239,17 @@ proc riser {net y_land} {
 }
 riser step2_p $step2p_y
 riser step1_n $step1n_y
-riser step2_n 4.3
-hwire metal2 [column_x 31] [lane step2_n] 4.3
-via [column_x 31] 4.3 h
-riser step1_p 4.6
-hwire metal2 [column_x 35] [lane step1_p] 4.6
-via [column_x 35] 4.6 h
+set step2n_y [expr {[bottom_low 31] + 0.45}]
+riser step2_n $step2n_y
+hwire metal2 [column_x 31] [lane step2_n] $step2n_y
+via [column_x 31] $step2n_y h
+set step1p_y [expr {[bottom_low 35] + 0.7}]
+riser step1_p $step1p_y
+hwire metal2 [column_x 35] [lane step1_p] $step1p_y
+via [column_x 35] $step1p_y h
 
 # Tail and bias diode under the short strips
 # M5 drains into the tail node through the lane at the right edge, M6 is the diode.
-set bias_y 1.6
 set diode_x 39.6
 set tail_x 45.0
 place xm6 sky130_fd_pr__nfet_01v8 $diode_x $bias_y -2.29 -1.285 w 2 l 4 nf 1 guard 0 botc 0
@@ -246,9 +257,9 @@ place xm5 sky130_fd_pr__nfet_01v8 $tail_x $bias_y -2.29 -1.285 w 2 l 4 nf 1 guar
 rect metal1 [expr {$diode_x - 1.98}] [expr {$bias_y + 1.005}] $right_ring [expr {$bias_y + 1.235}]
 rect metal1 [expr {$diode_x + 2.03}] [expr {$bias_y + 0.8}] [expr {$diode_x + 2.26}] [expr {$bias_y + 1.1}]
 pin ibias metal1 [expr {$right_ring - 0.6}] [expr {$bias_y + 1.005}] [expr {$right_ring + 0.085}] [expr {$bias_y + 1.235}]
-rect locali [expr {$diode_x - 2.23}] 0 [expr {$diode_x - 2.06}] $bias_y
-rect locali [expr {$tail_x - 2.23}] 0 [expr {$tail_x - 2.06}] $bias_y
-via [lane tail] 2.0
+rect locali [expr {$diode_x - 2.23}] $base [expr {$diode_x - 2.06}] $bias_y
+rect locali [expr {$tail_x - 2.23}] $base [expr {$tail_x - 2.06}] $bias_y
+via [lane tail] [expr {$bias_y + 0.4}]
 set tail_head [expr {[bottom_low 38] + 0.6}]
 via [column_x 38] $tail_head h
 hwire metal2 [column_x 38] [lane tail] $tail_head
@@ -426,7 +437,7 @@ hwire metal3 $mirror_jog $mirror_x $mirror_y 0.15
 # Rings and well
 # A vss plate on metal1 covers the ring's top side and the well's margin under the out
 # drains, so that neither the out track nor the drains' risers see the well.
-ring 0 0 $right_ring $top_ring psc psd
+ring 0 $base $right_ring $top_ring psc psd
 rect metal1 0.3 [expr {$top_ring - 0.145}] 37.0 [expr {$strip_bottom - 0.33}]
 rect mcon 0.4 [expr {$top_ring - 0.085}] 36.9 [expr {$top_ring + 0.085}]
 rect nwell 0.935 $well_bottom 46.865 $well_top
@@ -436,9 +447,9 @@ ring 1.2 $load_ring_bottom 46.6 $load_ring_top nsc nsd
 rect metal1 0.935 $rail_low 46.865 [expr {$load_ring_top + 0.15}]
 rect mcon 1.5 [expr {$load_ring_top - 0.085}] 46.3 [expr {$load_ring_top + 0.085}]
 port_label vdd metal1 0.935 $rail_low 46.865 [expr {$load_ring_top + 0.15}]
-rect metal1 -0.085 -0.145 [expr {$right_ring + 0.085}] 0.145
-rect mcon 0.3 -0.085 [expr {$right_ring - 0.3}] 0.085
-port_label vss metal1 -0.085 -0.145 [expr {$right_ring + 0.085}] 0.145
+rect metal1 -0.085 [expr {$base - 0.145}] [expr {$right_ring + 0.085}] [expr {$base + 0.145}]
+rect mcon 0.3 [expr {$base - 0.085}] [expr {$right_ring - 0.3}] [expr {$base + 0.085}]
+port_label vss metal1 -0.085 [expr {$base - 0.145}] [expr {$right_ring + 0.085}] [expr {$base + 0.145}]
 
 gds write leak_ota.gds
 quit -noprompt
