@@ -44,286 +44,329 @@ proc width {block} {global size; expr {[lindex $size($block) 2] - [lindex $size(
 proc height {block} {global size; expr {[lindex $size($block) 3] - [lindex $size($block) 1]}}
 
 # Placement
-# put draws a block with the lower left of its bounding box at (x, y) and keeps
-# the shift from the block's own coordinates to the tile's
-proc put {instance block x y} {
-    global size shift
+# put draws a block with the lower left of its bounding box at (x, y), flipped left to
+# right (sideways) or top to bottom (upsidedown) if asked; Magic flips a cell in place,
+# inside its own bounding box
+proc put {instance block x y {flip none}} {
+    global placed
     box ${x}um ${y}um ${x}um ${y}um
     getcell $block
     identify $instance
+    if {$flip ne "none"} {
+        select cell $instance
+        $flip
+    }
     select clear
-    set shift($block) [list [expr {$x - [lindex $size($block) 0]}] [expr {$y - [lindex $size($block) 1]}]]
+    set placed($block) [list $x $y $flip]
 }
 
-proc centre {box} {
-    lassign $box x0 y0 x1 y1
-    list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+# a point of a block in the tile's um
+proc at {block x y} {
+    global size placed
+    lassign $size($block) x0 y0 x1 y1
+    lassign $placed($block) px py flip
+    set tx [expr {$flip eq "sideways" ? $px + $x1 - $x : $px + $x - $x0}]
+    set ty [expr {$flip eq "upsidedown" ? $py + $y1 - $y : $py + $y - $y0}]
+    list $tx $ty
 }
 
-# Floor plan
-# Bottom row: the membrane, a 2 um channel and the leak OTA. Top row: the one-shot
-# over the membrane, the comparator over the leak OTA's left end, then the bias
-# mirror. vmem is one metal2 trunk up the membrane's free right strip, beside the
-# MIM array and away from the leak OTA's n-well, from the membrane's own vmem line
-# to the one-shot's vmem pin, with stubs across the channel to the leak OTA's out
-# and inn and under the comparator to its inp. Between the rows the leak OTA's vdd
-# strap stays 20 um from the trunk and a vss rail lies between them.
-set rail 1.2
-set left_zone 4.5
-set bottom_channel 3.2
-set channel 2.2
-set gap 5.0
-set trunk_width 0.4
-
-load lif_neuron
-set membrane_x $left_zone
-put xmembrane membrane $membrane_x $bottom_channel
-
-# the trunk sits 2.8 um inside the membrane's right edge, clear of the MIM plate
-set membrane_right [expr {$membrane_x + [width membrane]}]
-set trunk [expr {$membrane_right - 2.8}]
-
-set leak_x [expr {$membrane_right + $channel}]
-put xleak leak_ota $leak_x $bottom_channel
-set bottom_top [expr {$bottom_channel + [height leak_ota]}]
-
-# middle zone, from the bottom row up: leak vdd strap, vss rail, vmem stub to the comparator
-set vdd_strap_y [expr {$bottom_top + 0.55}]
-set vss_rail_y [expr {$vdd_strap_y + 1.4}]
-set stub_y [expr {$vss_rail_y + $rail + 0.4}]
-set top_row [expr {$stub_y + 0.9}]
-
-set oneshot_x [expr {$trunk + $trunk_width / 2.0 - [width refractory_oneshot]}]
-put xoneshot refractory_oneshot $oneshot_x $top_row
-put xcomparator threshold_comparator $leak_x $top_row
-set comparator_right [expr {$leak_x + [width threshold_comparator]}]
-set bias_x [expr {$comparator_right + $gap}]
-put xbias bias_mirror $bias_x $top_row
-
-set right [expr {max($leak_x + [width leak_ota], $bias_x + [width bias_mirror])}]
-set width [expr {$right + 2.8}]
-set top [expr {max($top_row + [height bias_mirror], $top_row + [height refractory_oneshot])}]
-set height [expr {$top + 0.8 + $rail}]
-
-# every pin in the tile's um
-foreach name [array names local] {
-    lassign [split $name ,] block label
-    lassign $local($name) x0 y0 x1 y1
-    lassign $shift($block) dx dy
-    set pin($block,$label) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+# a label's centre in the tile's um
+proc pin_at {block label} {
+    global local
+    lassign $local($block,$label) x0 y0 x1 y1
+    at $block [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
 }
-proc pin_x {block label} {global pin; lindex [centre $pin($block,$label)] 0}
-proc pin_y {block label} {global pin; lindex [centre $pin($block,$label)] 1}
+proc pin_x {block label} {lindex [pin_at $block $label] 0}
+proc pin_y {block label} {lindex [pin_at $block $label] 1}
 
-load lif_neuron
-
-# Rails
-# vss along the bottom and vdd along the top span the whole width, so tiles abut in
-# a row. Inner straps keep 0.5 um from the side edges.
-rect metal1 0 0 $width $rail
-rect metal1 0 [expr {$height - $rail}] $width $height
-
-# membrane vdd: down from its pin under the array's row, then up the left edge
-set left_strap_x0 0.5
-set left_strap_x1 1.7
-lassign $pin(membrane,vdd) x0 y0 x1 y1
-rect metal1 $x0 1.8 $x1 $y1
-rect metal1 $left_strap_x0 1.8 $x1 2.4
-rect metal1 $left_strap_x0 1.8 $left_strap_x1 $height
-lassign $pin(membrane,vss) x0 y0 x1 y1
-rect metal1 $x0 0 $x1 $y1
-lassign $pin(leak_ota,vss) x0 y0 x1 y1
-rect metal1 $x0 0 $x1 $y1
-
-# leak vdd strap to the right edge, then up to the top rail
-lassign $pin(leak_ota,vdd) x0 y0 x1 y1
-rect metal1 $x0 $y0 $x1 [expr {$vdd_strap_y + 1.0}]
-set right_strap_x0 [expr {$width - 2.0}]
-set right_strap_x1 [expr {$width - 0.8}]
-rect metal1 [expr {$x0 - 1.5}] $vdd_strap_y $right_strap_x1 [expr {$vdd_strap_y + 1.0}]
-rect metal1 $right_strap_x0 $vdd_strap_y $right_strap_x1 $height
-
-# middle vss rail, joined to the bottom rail on metal2 right of the leak OTA
-set vss_strap_x [expr {$right_strap_x0 - 1.6}]
-rect metal1 2.3 $vss_rail_y [expr {$right_strap_x0 - 0.7}] [expr {$vss_rail_y + $rail}]
-rect metal2 [expr {$vss_strap_x - 0.3}] 0.3 [expr {$vss_strap_x + 0.3}] [expr {$vss_rail_y + 0.9}]
-via $vss_strap_x 0.6 square
-via $vss_strap_x [expr {$vss_rail_y + 0.6}] square
-
-# top row vss down to the middle rail, vdd up to the top rail
-foreach block {refractory_oneshot threshold_comparator bias_mirror} {
-    lassign $pin($block,vss) x0 y0 x1 y1
-    rect metal1 $x0 $vss_rail_y $x1 $y1
-    lassign $pin($block,vdd) x0 y0 x1 y1
-    rect metal1 $x0 $y0 $x1 $height
+# wires of width w along x at y, or along y at x
+proc hwire {layer x0 x1 y {w 0.3}} {
+    rect $layer [expr {min($x0, $x1) - $w / 2.0}] [expr {$y - $w / 2.0}] [expr {max($x0, $x1) + $w / 2.0}] [expr {$y + $w / 2.0}]
 }
-
-# vmem
-lassign $pin(membrane,vmem) x0 y0 x1 y1
-set trunk_x0 [expr {$trunk - $trunk_width / 2.0}]
-set trunk_x1 [expr {$trunk + $trunk_width / 2.0}]
-lassign $pin(refractory_oneshot,vmem) x0 y0 x1 y1
-rect metal2 $trunk_x0 [lindex $pin(membrane,vmem) 1] $trunk_x1 $y1
-foreach label {out inn} {
-    lassign $pin(leak_ota,$label) x0 y0 x1 y1
-    rect metal2 $trunk_x0 $y0 $x1 $y1
+proc vwire {layer x y0 y1 {w 0.3}} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {min($y0, $y1) - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1) + $w / 2.0}]
 }
-lassign $pin(threshold_comparator,inp) x0 y0 x1 y1
-rect metal2 $trunk_x0 $stub_y $x1 [expr {$stub_y + 0.4}]
-rect metal2 $x0 $stub_y $x1 $y1
-
-# Bias currents
-# Long runs go on metal4 tracks above the top row's short blocks and metal3
-# verticals, with via stacks onto the pins.
+# via stack from metal1 to metal3
 proc stack {x y {direction v}} {
     via $x $y $direction
     via2 $x $y
 }
-proc down {x y_from y_to} {
-    global height
-    set y0 [expr {max(0.0, min($y_from, $y_to) - 0.2)}]
-    set y1 [expr {min($height, max($y_from, $y_to) + 0.2)}]
-    rect metal3 [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $y1
-}
-proc track {y x_from x_to} {
-    via3 $x_from $y
-    via3 $x_to $y
-    rect metal4 [expr {min($x_from, $x_to) - 0.3}] [expr {$y - 0.3}] [expr {max($x_from, $x_to) + 0.3}] [expr {$y + 0.3}]
-}
-# up or down from one point to a metal4 track, along it, and down or up to the other
-proc route {from_x from_y y to_x to_y} {
-    down $from_x $from_y $y
-    track $y $from_x $to_x
-    down $to_x $y $to_y
-}
-set track_y [expr {max($top_row + [height refractory_oneshot], $top_row + [height threshold_comparator]) + 2.0}]
 
-# ileak: metal2 pin at the bias mirror's top edge to the leak OTA's ibias near its
-# bottom edge, stacked on the pin between two of its trim lines
-lassign $pin(bias_mirror,ileak) x0 y0 x1 y1
-set from_x [pin_x bias_mirror ileak]
-set from_y [expr {$y1 - 0.2}]
-via2 $from_x $from_y
-set to_x [pin_x leak_ota ibias]
-set to_y [pin_y leak_ota ibias]
-stack $to_x $to_y h
-route $from_x $from_y [expr {$track_y + 6.0}] $to_x $to_y
+# Floor plan
+# Two columns either side of a channel that holds vmem. On the left, from the bottom:
+# the membrane, the comparator (flipped, so that its input faces the channel and its
+# output the far side) and the one-shot, each with its right edge at the channel. On
+# the right: the bias mirror on the vss rail and the leak OTA above it upside down, so
+# that the two share vdd in the gap between them and the OTA's out and inn face the
+# channel beside its substrate ring, well above its n-well. vmem is one metal2 trunk
+# up the channel from the OTA's out to the one-shot's vmem, with stubs to the
+# membrane, to the OTA's inn and, along the corridor between the membrane's and the
+# comparator's vss, to the comparator's inp. Nothing that follows the rail crosses
+# the channel beside the trunk: the bias currents cross below it, at the bottom.
+set rail 1.2
+set left_strip 2.0
+set channel 2.6
+set x_channel [expr {$left_strip + [width refractory_oneshot]}]
+set x_right [expr {$x_channel + $channel}]
+set trunk [expr {$x_channel + 0.95}]
 
-# icomp: bias mirror's top edge to the comparator's ibias, stacked inside its bottom edge
-lassign $pin(bias_mirror,icomp) x0 y0 x1 y1
-set from_x [pin_x bias_mirror icomp]
-via2 $from_x $from_y
-set to_x [pin_x threshold_comparator ibias]
-set to_y [expr {[lindex $pin(threshold_comparator,ibias) 1] + 1.5}]
-stack $to_x $to_y
-route $from_x $from_y [expr {$track_y + 4.5}] $to_x $to_y
+set membrane_y 3.3
+set corridor 1.3
+set gap 1.8
+set comparator_inset 3.0
+set oneshot_gap 1.6
 
-# irefr and itest leave the bias mirror's left edge on metal1 into the gap
-lassign $pin(bias_mirror,irefr) x0 y0 x1 y1
-set from_x [expr {$x0 - 1.5}]
-set from_y [pin_y bias_mirror irefr]
-rect metal1 [expr {$x0 - 1.9}] $y0 $x1 $y1
-stack $from_x $from_y h
+load lif_neuron
+put xmembrane membrane [expr {$x_channel - [width membrane]}] $membrane_y
+set membrane_top [expr {$membrane_y + [height membrane]}]
+set comparator_y [expr {$membrane_top + $corridor}]
+set comparator_x [expr {$x_channel - $comparator_inset - [width threshold_comparator]}]
+put xcomparator threshold_comparator $comparator_x $comparator_y sideways
+set comparator_top [expr {$comparator_y + [height threshold_comparator]}]
+set oneshot_y [expr {$comparator_top + $gap}]
+put xoneshot refractory_oneshot $left_strip $oneshot_y
+set oneshot_top [expr {$oneshot_y + [height refractory_oneshot]}]
+
+put xbias bias_mirror $x_right 0
+set bias_top [expr {[height bias_mirror]}]
+set leak_y [expr {$bias_top + $oneshot_gap}]
+put xleak leak_ota $x_right $leak_y upsidedown
+set leak_right [expr {$x_right + [width leak_ota]}]
+set leak_top [expr {$leak_y + [height leak_ota]}]
+
+# right strip: e_leak, ileak, the OTA's vss strap on metal2 and the vdd strap
+set e_leak_x [expr {$leak_right + 0.7}]
+set ileak_x [expr {$e_leak_x + 0.8}]
+set vss_strap_x [expr {$ileak_x + 0.85}]
+set vdd_strap_x0 [expr {$vss_strap_x + 0.75}]
+set vdd_strap_x1 [expr {$vdd_strap_x0 + 1.0}]
+set width [expr {$vdd_strap_x1 + 0.3}]
+set height [expr {$oneshot_top + $rail}]
+
+# Rails
+# vss along the bottom and vdd along the top span the whole width, so tiles abut in a
+# row. Over the bias mirror the bottom rail is only as tall as the block's own rail,
+# since its itest pin lies just above it.
+set bias_right [expr {$x_right + [width bias_mirror]}]
+rect metal1 0 0 $width 0.5
+rect metal1 0 0.5 [expr {$x_right - 0.3}] $rail
+rect metal1 [expr {$bias_right + 0.3}] 0.5 $width $rail
+rect metal1 0 [expr {$height - $rail}] $width $height
+
+# left strip: vdd strap up to the top rail
+set vdd_left0 0.3
+set vdd_left1 1.5
+rect metal1 $vdd_left0 [expr {$membrane_y - 0.2}] $vdd_left1 $height
+
+# membrane vdd (bottom side) to the left strap
+lassign [at membrane 0 0] x y
+rect metal1 $vdd_left0 $y $x [expr {$y + 0.645}]
+
+# one-shot vdd: its rail ends at the block's top edge, which the top rail abuts
+
+# comparator vdd: its pad up into the gap and a bar to the left strap
+lassign [at threshold_comparator 14.06 9.555] pad_x0 pad_y0
+lassign [at threshold_comparator 11.94 9.845] pad_x1 pad_y1
+set vdd_bar_y0 [expr {$comparator_top + 0.3}]
+set vdd_bar_y1 [expr {$vdd_bar_y0 + 0.5}]
+rect metal1 [expr {min($pad_x0, $pad_x1)}] [expr {min($pad_y0, $pad_y1)}] [expr {max($pad_x0, $pad_x1)}] $vdd_bar_y1
+rect metal1 $vdd_left0 $vdd_bar_y0 [expr {max($pad_x0, $pad_x1)}] $vdd_bar_y1
+
+# vss strap on metal2 in the free zone left of the membrane and the comparator, from
+# the bottom rail to the one-shot's vss rail, taking the membrane's vss (its top side)
+# and through it the comparator's
+set vss_left [expr {$left_strip + 3.6}]
+vwire metal2 $vss_left 0.6 [expr {$oneshot_y + 0.4}] 0.6
+via $vss_left 0.6 square
+via $vss_left [expr {$oneshot_y + 0.4}] square
+lassign [at membrane 0 34.3] x y
+rect metal1 [expr {$vss_left - 0.3}] $y $x [expr {$y + 0.5}]
+via $vss_left [expr {$y + 0.25}] square
+lassign [at threshold_comparator 14.06 0.355] pad_x0 pad_y0
+lassign [at threshold_comparator 11.94 0.645] pad_x1 pad_y1
+rect metal1 [expr {min($pad_x0, $pad_x1)}] [expr {$membrane_top - 0.5}] [expr {max($pad_x0, $pad_x1)}] [expr {max($pad_y0, $pad_y1)}]
+
+# bias mirror and leak OTA: vdd plate across the gap between them, out to the strap
+# at the right edge, which rises to the top rail
+# straps 1 um wide rather than one plate, so that neither rail becomes wide metal
+foreach offset {3 13 23 33 43} {
+    set x [expr {$x_right + $offset}]
+    rect metal1 $x [expr {$bias_top - 0.2}] [expr {$x + 1.0}] [expr {$leak_y + 0.4}]
+}
+rect metal1 [expr {$x_right + 43}] [expr {$bias_top + 0.5}] $vdd_strap_x1 [expr {$bias_top + 1.1}]
+rect metal1 $vdd_strap_x0 [expr {$bias_top + 0.5}] $vdd_strap_x1 $height
+
+# the OTA's vss (its top side, the block being upside down) down the metal2 strap
+lassign [at leak_ota 47.835 -0.855] x y
+rect metal1 [expr {$x - 0.3}] $y [expr {$vss_strap_x + 0.3}] [expr {$y + 0.29}]
+via $vss_strap_x [expr {$y + 0.145}] h
+vwire metal2 $vss_strap_x 0.6 [expr {$y + 0.145}] 0.5
+via $vss_strap_x 0.6 square
+
+# vmem
+# One metal2 trunk up the channel. Its ends are the OTA's out and the one-shot's vmem.
+set trunk_w 0.4
+set out_y [pin_y leak_ota out]
+set oneshot_vmem_y [pin_y refractory_oneshot vmem]
+vwire metal2 $trunk $out_y $oneshot_vmem_y $trunk_w
+foreach {block label} {membrane vmem refractory_oneshot vmem} {
+    hwire metal2 $trunk [pin_x $block $label] [pin_y $block $label] $trunk_w
+}
+# the OTA's pins are 0.28 and 0.26 tall, with its own out track just inside them
+foreach {label y0 y1} {out 19.86 20.14 inn 14.72 14.98} {
+    lassign [at leak_ota 0.3 $y0] x ya
+    lassign [at leak_ota 0.3 $y1] x yb
+    rect metal2 $trunk [expr {min($ya, $yb)}] $x [expr {max($ya, $yb)}]
+}
+
+# comparator inp: along the corridor, then up to the pin at the block's bottom edge
+set stub_y [expr {$membrane_top + $corridor / 2.0}]
+set inp_x [pin_x threshold_comparator inp]
+hwire metal2 $trunk $inp_x $stub_y $trunk_w
+vwire metal2 $inp_x $stub_y [expr {$comparator_y + 0.3}] 0.26
+
+# Bias currents
+# They leave the bias mirror's left edge and top edge and cross the channel below the
+# trunk. itest, irefr and icomp then run along the bottom on metal3, under the
+# membrane's pins, and irefr and icomp rise in the free zone at the left.
+set itest_y 0.65
+set irefr_y 1.3
+set icomp_y 1.95
+set irefr_rise [expr {$vss_left + 1.2}]
+set icomp_rise [expr {$irefr_rise + 1.0}]
+set irefr_down [expr {$x_channel + 1.95}]
+set icomp_down [expr {$x_channel + 1.3}]
+
+# itest: via2 onto the bias mirror's own metal2, west along the bottom to the membrane's pin
+lassign [at bias_mirror 1.6 1.35] x y
+via2 $x $y
+vwire metal3 $x $y $itest_y 0.4
+hwire metal3 $x [pin_x membrane itest] $itest_y 0.4
+set membrane_pin_y [expr {$membrane_y + 0.25}]
+vwire metal2 [pin_x membrane itest] $itest_y $membrane_pin_y 0.26
+via2 [pin_x membrane itest] $itest_y
+
+# irefr: metal1 out of the bias mirror's left edge into the channel, down, west, up
+# the free zone, east under the one-shot and up to its ibias
+lassign [at bias_mirror 0 5.22] x y
+rect metal1 [expr {$irefr_down - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+stack $irefr_down $y
+vwire metal3 $irefr_down $y $irefr_y
+hwire metal3 $irefr_down $irefr_rise $irefr_y
+set irefr_gap_y [expr {$comparator_top + 1.2}]
+vwire metal3 $irefr_rise $irefr_y $irefr_gap_y
+via2 $irefr_rise $irefr_gap_y
 set to_x [pin_x refractory_oneshot ibias]
 set to_y [pin_y refractory_oneshot ibias]
+hwire metal2 $irefr_rise $to_x $irefr_gap_y
+via2 $to_x $irefr_gap_y
+vwire metal3 $to_x $irefr_gap_y $to_y
 stack $to_x $to_y h
-route $from_x $from_y [expr {$track_y + 1.5}] $to_x $to_y
 
-lassign $pin(bias_mirror,itest) x0 y0 x1 y1
-set from_x [expr {$x0 - 2.8}]
-set from_y [pin_y bias_mirror itest]
-rect metal1 [expr {$x0 - 3.2}] $y0 $x1 $y1
-stack $from_x $from_y h
-set y [expr {$track_y + 3.0}]
-set left_x 2.55
-down $from_x $from_y $y
-track $y $from_x $left_x
-set bottom_y 2.0
-down $left_x $y $bottom_y
-lassign $pin(membrane,itest) x0 y0 x1 y1
-set to_x [pin_x membrane itest]
-rect metal3 [expr {$left_x - 0.25}] [expr {$bottom_y - 0.25}] [expr {$to_x + 0.25}] [expr {$bottom_y + 0.25}]
-rect metal2 $x0 [expr {$bottom_y - 0.2}] $x1 $y1
-via2 $to_x $bottom_y
+# icomp: up from the bias mirror's top edge into the gap, west to the channel, down,
+# west along the bottom, up the free zone to the gap under the one-shot, east and down
+# into the comparator onto its ibias strip
+lassign [at bias_mirror 16.765 16.4] x y
+set gap_wire_y [expr {$bias_top + 0.8}]
+vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.26
+hwire metal2 $x $icomp_down $gap_wire_y
+via2 $icomp_down $gap_wire_y
+vwire metal3 $icomp_down $gap_wire_y $icomp_y
+hwire metal3 $icomp_down $icomp_rise $icomp_y
+set icomp_gap_y [expr {$comparator_top + 0.5}]
+vwire metal3 $icomp_rise $icomp_y $icomp_gap_y
+via2 $icomp_rise $icomp_gap_y
+lassign [at threshold_comparator 18.615 2.4] to_x to_y
+hwire metal2 $icomp_rise $to_x $icomp_gap_y
+via2 $to_x $icomp_gap_y
+vwire metal3 $to_x $icomp_gap_y $to_y
+stack $to_x $to_y
 
-# fire: comparator's out, stacked just past its right edge, to the one-shot's fire line
-lassign $pin(threshold_comparator,out) x0 y0 x1 y1
-set from_x [expr {$x1 + 0.6}]
-set from_y [pin_y threshold_comparator out]
-rect metal1 $x0 $y0 [expr {$from_x + 0.2}] $y1
-stack $from_x $from_y h
+# ileak: up from the bias mirror's top edge into the gap, east to the right strip, up
+# to the OTA's ibias at its right edge
+lassign [at bias_mirror 26.435 16.4] x y
+vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.26
+hwire metal2 $x $ileak_x $gap_wire_y
+via2 $ileak_x $gap_wire_y
+lassign [at leak_ota 47.72 1.72] to_x to_y
+vwire metal3 $ileak_x $gap_wire_y $to_y
+hwire metal3 $ileak_x $to_x $to_y
+stack $to_x $to_y h
+
+# fire: comparator's out (its left edge, the block being flipped) up to the one-shot's fire
+lassign [at threshold_comparator 27.3 2.14] x y
+set from_x [expr {$x - 0.6}]
+rect metal1 [expr {$from_x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.5}] [expr {$y + 0.25}]
+stack $from_x $y
 set to_x [expr {[pin_x refractory_oneshot fire] - 1.35}]
 set to_y [pin_y refractory_oneshot fire]
 stack $to_x $to_y h
-route $from_x $from_y $track_y $to_x $to_y
+vwire metal3 $from_x $y $to_y
+via3 $from_x $to_y
+via3 $to_x $to_y
+rect metal3 [expr {$to_x - 0.3}] [expr {$to_y - 0.3}] [expr {$to_x + 0.3}] [expr {$to_y + 0.3}]
+hwire metal4 $from_x $to_x $to_y 0.6
 
 # Tile pins
 # Signals leave on the top and bottom edges only, so that abutting tiles touch
 # rails and nothing else. Pins are made in the schematic's port order.
 set pin_depth 0.5
 pin vdd metal1 0 [expr {$height - $rail}] $width $height
-pin vss metal1 0 0 $width $rail
+pin vss metal1 0 0 $width 0.5
 
-# iref: the bias mirror's left edge pin, up to the top edge
-lassign $pin(bias_mirror,iref) x0 y0 x1 y1
-set x [expr {$x0 + 0.6}]
-set y [pin_y bias_mirror iref]
+# iref: the bias mirror's left edge metal2 straight down
+lassign [at bias_mirror 0.2 4.2] x y
+vwire metal2 $x 0 $y 0.3
+pin iref metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $pin_depth
+
+# iin: the membrane's pin down to the bottom edge
+set x [pin_x membrane iin]
+vwire metal2 $x 0 $membrane_pin_y 0.26
+pin iin metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pin_depth
+
+# e_leak: the OTA's inp, stacked on its pin, east and down the right strip
+lassign [at leak_ota 47.5 20.2] x y
 via2 $x $y
-down $x $y $height
-pin iref metal3 [expr {$x - 0.25}] [expr {$height - $pin_depth}] [expr {$x + 0.25}] $height
+hwire metal3 $x $e_leak_x $y
+vwire metal3 $e_leak_x 0 $y
+pin e_leak metal3 [expr {$e_leak_x - 0.15}] 0 [expr {$e_leak_x + 0.15}] $pin_depth
 
-# iin: the membrane's left edge, down the left zone on metal2
-lassign $pin(membrane,iin) x0 y0 x1 y1
-set x 3.3
-rect metal2 [expr {$x - 0.2}] $y0 $x1 $y1
-rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $y1
-pin iin metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $pin_depth
-
-# e_leak: the leak OTA's inp, stacked on its pin, down to the bottom edge
-set x [pin_x leak_ota inp]
-set y [pin_y leak_ota inp]
-stack $x $y h
-down $x $y 0
-pin e_leak metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] $pin_depth
-
-# v_thr: the comparator's inn, stacked inside its left edge, up to the top edge
-lassign $pin(threshold_comparator,inn) x0 y0 x1 y1
-set x [expr {$x0 + 1.365}]
-set y [pin_y threshold_comparator inn]
-stack $x $y h
-down $x $y $height
-pin v_thr metal3 [expr {$x - 0.25}] [expr {$height - $pin_depth}] [expr {$x + 0.25}] $height
+# v_thr: the comparator's inn at its right edge (the block being flipped), out east
+# of the block, up through the one-shot's right end to the top edge
+lassign [at threshold_comparator -0.965 4.37] x y
+set up_x [expr {$x + 1.0}]
+rect metal1 [expr {$x - 0.5}] [expr {$y - 0.13}] [expr {$up_x + 0.2}] [expr {$y + 0.13}]
+stack $up_x $y h
+vwire metal3 $up_x $y $height
+pin v_thr metal3 [expr {$up_x - 0.15}] [expr {$height - $pin_depth}] [expr {$up_x + 0.15}] $height
 
 # v_reset: via2 onto the one-shot's own v_reset metal2, a jog left, then up clear of its vmem line
-set y [expr {[lindex $pin(refractory_oneshot,v_reset) 1] - 2.1}]
-set x [expr {[pin_x refractory_oneshot v_reset] - 1.57}]
+lassign $local(refractory_oneshot,v_reset) x0 y0 x1 y1
+lassign [at refractory_oneshot [expr {($x0 + $x1) / 2.0 - 1.57}] [expr {$y0 - 2.1}]] x y
 via2 $x $y
 set up_x [expr {$x - 1.8}]
 rect metal3 [expr {$up_x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-down $up_x $y $height
+vwire metal3 $up_x $y $height 0.5
 pin v_reset metal3 [expr {$up_x - 0.25}] [expr {$height - $pin_depth}] [expr {$up_x + 0.25}] $height
 
-# test_en: the membrane's right edge pin, down the channel to the bottom edge
-lassign $pin(membrane,test_en) x0 y0 x1 y1
-set x [expr {$x1 + 0.7}]
-set y [pin_y membrane test_en]
-rect metal1 $x0 $y0 [expr {$x + 0.2}] $y1
-via $x $y h
-rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $y
-pin test_en metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $pin_depth
+# test_en: the membrane's pin down to the bottom edge
+set x [pin_x membrane test_en]
+vwire metal2 $x 0 $membrane_pin_y 0.26
+pin test_en metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pin_depth
 
 # spike: stacked on the one-shot's spike line, up to the top edge
 set x [expr {[pin_x refractory_oneshot spike] + 0.745}]
 set y [expr {[pin_y refractory_oneshot spike] - 4.765}]
 stack $x $y
-down $x $y $height
+vwire metal3 $x $y $height 0.5
 pin spike metal3 [expr {$x - 0.25}] [expr {$height - $pin_depth}] [expr {$x + 0.25}] $height
 
-# leak_trim: the leak OTA's metal3 pins straight down to the bottom edge
+# leak_trim: the OTA's metal3 pins (at its top, the block being upside down) straight up
 foreach bit {4 3 2 1 0} {
-    lassign $pin(leak_ota,trim\[$bit\]) x0 y0 x1 y1
-    rect metal3 $x0 0 $x1 $y1
-    pin leak_trim\[$bit\] metal3 $x0 0 $x1 $pin_depth
+    set x [pin_x leak_ota trim\[$bit\]]
+    set y [expr {$leak_top - 0.6}]
+    vwire metal3 $x $y $height
+    pin leak_trim\[$bit\] metal3 [expr {$x - 0.15}] [expr {$height - $pin_depth}] [expr {$x + 0.15}] $height
 }
 
 select top cell
