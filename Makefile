@@ -91,8 +91,27 @@ corners: all
 	  for corner in tt ss_cold ff_hot; do signoff sim signoff/neuron.toml $$bench --corner $$corner || exit 1; done; \
 	done
 
+# 300 mismatch draws of the resting offset at tt, and their record in doc/rest_mc.txt
+# (signoff's summary: the rest check of every draw, the offset's range and sigma, the rows).
+# A draw that does not rest stops its run, and signoff fails the whole.
+MC_SIM = signoff sim signoff/neuron.toml rest --corner tt --samples 300
+
 mc: all
-	signoff sim signoff/neuron.toml rest --corner tt --samples 300
+	@mkdir -p build/mc
+	@{ echo "Resting offset over 300 mismatch draws at tt"; \
+	  echo "Written by make mc from the summary that signoff sim prints."; \
+	  echo ""; \
+	  echo "commit    $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no)" || echo ' with uncommitted changes')"; \
+	  echo "command   $(MC_SIM)"; \
+	  echo "date      $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo ""; } > build/mc/header.txt
+	$(MC_SIM) > build/mc/signoff_sim.log 2>&1; status=$$?; \
+	cat build/mc/signoff_sim.log; \
+	if [ $$status -eq 0 ]; then \
+	  { cat build/mc/header.txt; grep -E '^(rest tt|row )' build/mc/signoff_sim.log; } > doc/rest_mc.txt; \
+	  echo "wrote doc/rest_mc.txt"; \
+	else echo "make mc failed, no record written"; fi; \
+	exit $$status
 
 # Trim search on 30 mismatch draws at each corner of TRIM_CORNER, and the spread before and
 # after in doc/trim_spread.txt, one section a corner (a run at one corner replaces its own).
@@ -101,6 +120,7 @@ mc: all
 # corner starts, and the spread script reads the runs even when signoff fails, so that it
 # names every failed draw. A failed draw writes no section, and a draw trimmed outside 0.95
 # to 1.05 us fails the target; every corner is run whatever the one before it gave.
+SIGNOFF_RUNS ?= yes
 TRIM_SAMPLES := 30
 TRIM_CORES ?= 2
 TRIM_CORNER ?= tt ss_cold ff_hot
@@ -127,13 +147,17 @@ flow:
 	cp build/flow/layout_6_final.png doc/flow_neuron_logic.png
 
 # Datasheet from whole sign-off runs and the model bench at every corner.
+# SIGNOFF_RUNS=no takes the sign-off runs that a CI run just left in build/signoff
+# instead of running them again, so that the datasheet and CI share their figures.
 # The commit is noted before the runs, since the datasheet names it.
 # signoff sim empties its run folder, so each corner's model run and trim
 # sweep is kept in build/datasheet before the next starts. The trim's spread
 # over mismatch is read from doc/trim_spread.txt, which make trim writes.
 datasheet: all
 	@mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; } > build/datasheet_commit.txt
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@if [ "$(SIGNOFF_RUNS)" = yes ]; then \
+	  for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
+	else echo "taking the sign-off runs already in build/signoff (SIGNOFF_RUNS=$(SIGNOFF_RUNS))"; fi
 	rm -rf build/datasheet
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/neuron.toml model --corner $$corner || exit 1; \
@@ -154,7 +178,9 @@ test:
 
 # What CI calls
 check: test all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@if [ "$(SIGNOFF_RUNS)" = yes ]; then \
+	  for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
+	else echo "taking the sign-off runs already in build/signoff (SIGNOFF_RUNS=$(SIGNOFF_RUNS))"; fi
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
