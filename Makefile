@@ -120,6 +120,8 @@ mc: all
 # corner starts, and the spread script reads the runs even when signoff fails, so that it
 # names every failed draw. A failed draw writes no section, and a draw trimmed outside 0.95
 # to 1.05 us fails the target; every corner is run whatever the one before it gave.
+# The record's own file is left out of the count of changed files, since the
+# corners before have just written it.
 SIGNOFF_RUNS ?= yes
 TRIM_SAMPLES := 30
 TRIM_CORES ?= 2
@@ -127,7 +129,21 @@ TRIM_CORNER ?= tt ss_cold ff_hot
 TRIM_SIM = signoff sim -j $(TRIM_CORES) signoff/neuron.toml trim --samples $(TRIM_SAMPLES) --corner
 
 trim: all
-	@failed=""; for corner in $(TRIM_CORNER); do 	  mkdir -p build/trim/$$corner; 	  { echo "commit $$(git rev-parse --short HEAD)"; 	    echo "changed $$(git status --porcelain --untracked-files=no | wc -l)"; 	    echo "command $(TRIM_SIM) $$corner"; 	    echo "started $$(date +%s)"; } > build/trim/$$corner/run.txt; 	  echo "$(TRIM_SIM) $$corner"; 	  $(TRIM_SIM) $$corner > build/trim/$$corner/signoff_sim.log 2>&1; status=$$?; 	  echo "finished $$(date +%s)" >> build/trim/$$corner/run.txt; 	  cat build/trim/$$corner/signoff_sim.log; 	  $(PYTHON) benches/trim_spread.py --corner $$corner --samples $(TRIM_SAMPLES) --notes build/trim/$$corner/run.txt 	    --runs build/signoff/neuron.sim.trim/spec/trim --out doc/trim_spread.txt || status=1; 	  [ $$status -eq 0 ] || failed="$$failed $$corner"; 	done; 	if [ -n "$$failed" ]; then echo "make trim failed at:$$failed"; exit 1; fi
+	@failed=""; for corner in $(TRIM_CORNER); do \
+	  mkdir -p build/trim/$$corner; \
+	  { echo "commit $$(git rev-parse --short HEAD)"; \
+	    echo "changed $$(git status --porcelain --untracked-files=no -- . ':!doc/trim_spread.txt' | wc -l)"; \
+	    echo "command $(TRIM_SIM) $$corner"; \
+	    echo "started $$(date +%s)"; } > build/trim/$$corner/run.txt; \
+	  echo "$(TRIM_SIM) $$corner"; \
+	  $(TRIM_SIM) $$corner > build/trim/$$corner/signoff_sim.log 2>&1; status=$$?; \
+	  echo "finished $$(date +%s)" >> build/trim/$$corner/run.txt; \
+	  cat build/trim/$$corner/signoff_sim.log; \
+	  $(PYTHON) benches/trim_spread.py --corner $$corner --samples $(TRIM_SAMPLES) --notes build/trim/$$corner/run.txt \
+	    --runs build/signoff/neuron.sim.trim/spec/trim --out doc/trim_spread.txt || status=1; \
+	  [ $$status -eq 0 ] || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make trim failed at:$$failed"; exit 1; fi
 
 # Model parameters from the extracted core at typical, and the model against the transistors
 # at the untrimmed code and at the code that the trim search picks.
