@@ -43,6 +43,9 @@ leak OTA on vmem.
 With the check in, ``signoff sim signoff/neuron.toml rest --corner tt``
 gave a rest check of 0.897 to 0.906 V over its 30 samples, and ``leak``,
 ``neuron``, ``loop``, ``ripple_rate``, ``testmode`` and ``reset_hold`` at
-tt on nominal devices ran with the same figures as before. ``make mc`` on
-300 draws is run once more on the final layout, and its record names that
-run.
+tt on nominal devices ran with the same figures as before.
+
+``make mc`` was then run once on the redrawn tile (commit 6f057c3, record
+``doc/rest_mc.txt``). Every one of its 300 draws rested: the rest check
+read 0.8966 to 0.9071 V, and the offset was -4.82 to 7.26 mV at 3 sigma
+(mean 1.22 mV, sigma 2.01 mV).

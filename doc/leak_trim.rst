@@ -1,14 +1,16 @@
 Leak trim
 =========
 
-Each side of the leak OTA's degeneration is now a fixed part (R1 and R2, R3 and R4, 0.69 x 29.23 um each) in series with five binary-weighted res_xhigh_po segments. An nfet_01v8 of 0.5/0.15 across each segment has its gate on one bit of trim[4:0], so a bit high shorts its segment and a higher code gives less R and more Gm. The step is 9.68 kOhm at tt, 0.034 of the untrimmed 284 kOhm a side, and code 22 gives the untrimmed resistance, so every row of the specification is still judged at code 22. Codes 31 to 0 span R x 0.69 to x 1.75. Each segment is a little longer than its weight, so that its switch's on-resistance in parallel (about 2.7 kOhm at tt) still takes out exactly that weight.
+Each side of the leak OTA's degeneration is a fixed part (R1 and R2, R3 and R4, 0.69 x 21.70 um each) in series with five binary-weighted res_xhigh_po segments. An nfet_01v8 of 0.5/0.15 across each segment has its gate on one bit of trim[4:0], so a bit high shorts its segment and a higher code gives less R and more Gm. The step is 11.21 kOhm at tt, 0.75 / 19 of the untrimmed 284 kOhm a side, and code 19 gives exactly the untrimmed resistance, so every row of the specification is judged at code 19. Codes 31 to 0 span R x 0.526 to x 1.75. Each segment is a little longer than its weight, so that its switch's on-resistance in parallel (about 2.7 kOhm at tt) still takes out exactly that weight.
+
+The first span, R x 0.69 to x 1.75 with code 22 untrimmed, left ss_cold on its top code with nominal devices, and one mismatch draw there stayed above 1.05 us (note Leak trim: no range left at ss_cold). The top code went down to R x 0.526 and code 0 stayed at x 1.75, which keeps the same total resistor length on each side.
 
 Layout
 ------
 
 The resistors form one array of 40 vertical strips under the pair, all with their tops at one height. Each segment is a serpentine of one to three strips (R1 to R7 and R11 to R13 three, R8 and R14 two, the rest one), and the segments of the two sides alternate in the order p, n, n, p, so that each pair of matching segments shares a centroid. A dummy strip on vss closes each end. Netgen adds the strips of a segment in series, so LVS compares each segment with its schematic length.
 
-The ten switches sit in two rows beside the pair, p side below and n side above, in the order of the ladder, so that neighbouring switches share their node on metal1. Each node has its own metal2 lane down to the array; the lanes of the nodes at the array's bottom ends ride down on metal3. The gates of each bit are joined between the rows, and the trim lines run down over the array to the bottom edge on metal3. The tail and the bias diode fill the space under the short strips. The block is 1909 um2.
+The ten switches sit in two rows beside the pair, p side below and n side above, in the order of the ladder, so that neighbouring switches share their node on metal1. Each node has its own metal2 lane down to the array; the lanes of the nodes at the array's bottom ends ride down on metal3. The gates of each bit are joined between the rows, and the trim lines run down over the array to the bottom edge on metal3. The tail and the bias diode fill the space under the short strips, with the substrate ring's bottom side 1 um lower for them since the span moved. The block is 1957 um2.
 
 Span
 ----
