@@ -127,8 +127,11 @@ set oneshot_y [expr {$comparator_top + $gap}]
 put xoneshot refractory_oneshot $left_strip $oneshot_y
 set oneshot_top [expr {$oneshot_y + [height refractory_oneshot]}]
 
-put xbias bias_mirror $x_right 0
-set bias_top [expr {[height bias_mirror]}]
+# the bias mirror is placed by its own origin, the bottom of its vss rail, so that
+# the rail lies on the tile's whatever the block draws below it
+lassign $size(bias_mirror) x0 y0 x1 y1
+put xbias bias_mirror [expr {$x_right + $x0}] $y0
+set bias_top $y1
 set leak_y [expr {$bias_top + $oneshot_gap}]
 put xleak leak_ota $x_right $leak_y upsidedown
 set leak_right [expr {$x_right + [width leak_ota]}]
