@@ -30,3 +30,19 @@ line, the leak OTA's ibias stack 0.45 um off its pin, and the e_leak stack
 Every stack now sits on the centre of its pin with its metal1 pad inside the
 pin, and the metal3 above it fits between the leak OTA's trim lines (0.38 um
 to the nearer one).
+
+The compact tile: a planted fault not caught
+--------------------------------------------
+
+The compact tile of commit 074aecd placed every block by the lower left of its
+bounding box. It passed DRC, LVS and its LEF, and every row in the CI run on a
+fresh clone of that commit, but the planted fault that draws the bias
+mirror's irefr unit four times over was not caught. Its patch adds three unit
+fingers below the block's vss rail, which moves the bottom of the block's box
+2.61 um down, so the tile lifted the whole block by that much and its vss rail
+no longer met the tile's. In the patched copy the bias mirror had no vss, the
+model bench's leak run printed no tau, and signoff counts a crash as no catch.
+The bias mirror is now placed by its own origin, the bottom of its vss rail,
+so that the rail lies on the tile's whatever the block draws below it. The
+unpatched tile is unchanged, and ``signoff run signoff/neuron.toml --only
+faults`` then caught all four faults of the neuron's configuration.
