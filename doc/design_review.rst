@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of allquietneuron was reviewed before design by working concrete cases through it at the worst corners. Each fault found is kept here with its fix and the bench or run of this project that now covers it. Cases S1 and S2 came from a second reading of the plan and the specification, without simulation. Cases T1 to T5 came from a review of the first cut, which fired at every corner on its schematics. Cases U1 to U12 came from a reading of the signed-off design, with cases simulated on its extracted core, and from a review of the plan for the drawn bias mirror and membrane and the leak trim.
+The plan of allquietneuron was reviewed before design by working concrete cases through it at the worst corners. Each fault found is kept here with its fix and the bench or run of this project that now covers it. Cases S1 and S2 came from a second reading of the plan and the specification, without simulation. Cases T1 to T5 came from a review of the first cut, which fired at every corner on its schematics. Cases U1 to U12 came from a reading of the signed-off design, with cases simulated on its extracted core, and from a review of the plan for the drawn bias mirror and membrane and the leak trim. Cases V1 to V7 came from a review of the drawn tile with its own extraction simulated, and V8 to V11 from a review of the plan for the synaptic input.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Trim span. With 1/gm near 160 kOhm against 284 kOhm of R, a top code of R x 1.60 left the trimmed tau on the 0.95 us floor at ff_hot.
      - moderate
      - Binary-weighted segments span R x 0.69 to x 1.75 of the untrimmed value in 32 codes, code 22 untrimmed, and ``make ekv`` prints the factor each corner needs (1.068, 0.760 and 1.537 at tt, ss and ff).
-     - The project's row ``leak_trim`` on the ``trim`` bench at three corners with the coefficient put back: code 22, 31 and 6 at tt, ss_cold and ff_hot, tau 0.987 to 1.003 us in the CI run on commit 2f08925. ss_cold needs the top code. ``make trim`` covers 30 mismatch draws at tt (its record, ``doc/trim_spread.txt``, names its run).
+     - The project's row ``leak_trim`` on the ``trim`` bench at three corners with the coefficient put back: code 22, 31 and 6 at tt, ss_cold and ff_hot, tau 0.987 to 1.003 us in the CI run on commit 2f08925. ss_cold needs the top code. ``make trim`` covers 30 mismatch draws at tt (its record, ``doc/trim_spread.txt``, names its run). The span later moved to R x 0.526 with code 19 untrimmed (V2).
    * - U10
      - Trim switches on the rail. An on switch's gate at VDD couples the rail into the pair's sources, and 2 um switches took the square below 26 dB.
      - moderate
@@ -142,3 +142,58 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - moderate
      - leak_trim[4:0] is in leak_ota and lif_neuron, so the tile is drawn once with fourteen pins.
      - The tile's LVS and LEF with its fourteen pins in ``signoff/lif_neuron.toml``, leak_ota's LVS with its five trim pins, and every bench of the neuron, which drives the five bits, in the CI run on commit 2f08925.
+   * - V1
+     - Square ripple at ff_hot on the tile: 28.4 dB, 2.4 dB over the locked 26 dB. vmem had 4.95 fF to vdd, 5.37 fF to the leak OTA's mirror node and 1.40 fF to iin, most of it wiring inside the leak OTA and the membrane.
+     - moderate
+     - The shapes were found in each block's extraction and moved (note Layout, section vmem beside the rail), and the tile was redrawn around a channel that holds vmem alone. The tile's configuration holds the square at 29 dB or more as a goal. The PMOS cascode was not needed.
+     - ``ripple`` at three corners on the extracted tile in the CI run on commit dfff828: square 29.53, 29.60 and 29.19 dB and worst sine 32.02, 31.85 and 31.58 dB at tt, ss_cold and ff_hot, with c_par_ff of 35.2, 37.4 and 33.0 fF. On the tile's extraction vmem has 2.32 fF to vdd, 2.05 fF to the mirror node and 1.26 fF to iin.
+   * - V2
+     - Trim at ss_cold. The search needed its top code on nominal devices, and ``make trim`` recorded tt alone.
+     - moderate
+     - ``make trim`` takes ``TRIM_CORNER`` and records 30 draws at each of tt, ss_cold and ff_hot. At ss_cold one draw stayed at 1.054 us on the top code, so the top code went to R x 0.526 and code 19 is now the untrimmed code (note Leak trim: no range left at ss_cold), and every row was run again at code 19 in CI.
+     - ``make trim`` on commit b4c547f (tt) and ea74d32 (ss_cold and ff_hot), recorded in ``doc/trim_spread.txt``: every trimmed draw within 0.95 to 1.05 us rising and falling at each corner, 3 sigma after the trim 0.025, 0.038 and 0.015 us at tt, ss_cold and ff_hot.
+   * - V3
+     - ``rest`` with 300 draws: one draw started from a false operating point of the res_xhigh_po model and printed -407 mV.
+     - moderate
+     - Every bench that starts from an operating point with the leak OTA on vmem sets vmem's nodeset to E_leak and stops, naming its sample, when vmem is more than 50 mV from E_leak before its stimulus (note Resting offset: one draw from a false operating point).
+     - ``make mc`` on commit 6f057c3, recorded in ``doc/rest_mc.txt``: every one of the 300 draws at rest (rest check 0.8966 to 0.9071 V), offset -4.82 to 7.26 mV at 3 sigma. The benches' checks run in every CI run.
+   * - V4
+     - Bias mirror matching. The fingers that set ileak were inner fingers of separate devices with opposite current directions, and only the itest units were common-centroid.
+     - minor
+     - Every mirror finger is a single finger with its source on the same side. The four itest units are common-centroid about the reference unit, the two icomp units about the diode and ileak pair; the rest are interdigitated (note Layout).
+     - The bias mirror's configuration (DRC, LVS and ``bias``: ileak 0.501, 0.500 and 0.504 uA at tt, ss_cold and ff_hot) in the CI run on commit dfff828, and ``make mc`` as V3.
+   * - V5
+     - Membrane input mirror. The diode's fingers owned both end diffusions and the dummies sat in diffusions of their own.
+     - minor
+     - The mirror is one diffusion of dummy, diode, copy, copy, diode, dummy; the dummies now share a diode's drain and are devices of the schematic, off with their gate on vdd (note Membrane redrawn under its MIM array).
+     - The membrane's configuration (LVS with the dummies, ``test`` and ``kick``) and the neuron's ``input_pin_headroom`` row in the CI run on commit dfff828.
+   * - V6
+     - Tile area: 15,766 um2 against the 7,500 um2 goal, with 37% of the tile empty.
+     - moderate
+     - The leak OTA (1,957 um2), the bias mirror (773 um2) and the membrane (1,253 um2, every transistor under its MIM array) were redrawn, and the tile placed in two columns either side of the vmem channel.
+     - The tile's area goal in the CI run on commit dfff828: 7,303 um2.
+   * - V7
+     - Power-up with no input: while VDD ramps from 0 V in 2 us, spike follows the rail for about 0.3 us, peaking at 0.94 V.
+     - minor
+     - The datasheet states that spike is valid only once VDD is up, which the sequencer's reset already covers.
+     - The ``power_up`` bench of the neuron's configuration, run by ``make datasheet`` (run "power up" in the datasheet): spike from 0.62 to 1.03 us after the ramp starts, peaking at 0.93 V.
+   * - V8
+     - Synaptic input idle at ff, 85 C and 1.62 V: a bank held at e_exc leaks into vmem through a low-VT gate.
+     - serious
+     - Not built yet. The synaptic input is the next release's block; its plan carries the fix, and its locked limits stand in ``signoff/pending`` as not built.
+     - None yet, because the block does not exist.
+   * - V9
+     - Rate under periodic events: the spikes lock to the event grid, and the model takes w from a bench loaded by a bare 2 pF.
+     - serious
+     - Not built yet. The synaptic input is the next release's block; its plan carries the fix, and its locked limits stand in ``signoff/pending`` as not built.
+     - None yet, because the block does not exist.
+   * - V10
+     - Event timing: no low time for the precharge at 20 MHz, no budget for precharge settling.
+     - serious
+     - Not built yet. The synaptic input is the next release's block; its plan carries the fix, and its locked limits stand in ``signoff/pending`` as not built.
+     - None yet, because the block does not exist.
+   * - V11
+     - Linearity of inhibitory events at vmem 0.8 V, where the driving force is zero.
+     - moderate
+     - Not built yet. The synaptic input is the next release's block; its plan carries the fix, and its locked limits stand in ``signoff/pending`` as not built.
+     - None yet, because the block does not exist.

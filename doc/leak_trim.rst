@@ -12,42 +12,27 @@ The resistors form one array of 40 vertical strips under the pair, all with thei
 
 The ten switches sit in two rows beside the pair, p side below and n side above, in the order of the ladder, so that neighbouring switches share their node on metal1. Each node has its own metal2 lane down to the array; the lanes of the nodes at the array's bottom ends ride down on metal3. The gates of each bit are joined between the rows, and the trim lines run down over the array to the bottom edge on metal3. The tail and the bias diode fill the space under the short strips, with the substrate ring's bottom side 1 um lower for them since the span moved. The block is 1957 um2.
 
-Span
-----
+Span and search
+---------------
 
-tau from the ``tau`` bench on the extracted OTA, with the code set in a copy of the deck (``signoff sim``, commit 84b7925). The resistors' temperature coefficient is not in these figures.
+The ``trim`` bench of the neuron runs the neuron's ``leak`` circuit with the resistors' temperature coefficient put back at the corner's temperature, because the kit's ngspice model drops it. It simulates codes 0 and 31 and the untrimmed code, draws a straight line through codes 0 and 31 (each code takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code), and then simulates the predicted code and its two neighbours. It prints the code whose mean of rising and falling tau lies nearest 1.0 us. On nominal devices in the CI run on commit dfff828, on the extracted tile:
 
-==========  ============  ============  ============
-Code        tt (us)       ss_cold (us)  ff_hot (us)
-==========  ============  ============  ============
-0           1.459, 1.467  1.838, 1.845  1.155, 1.163
-22          0.938, 0.948  1.165, 1.177  0.769, 0.777
-31          0.732, 0.742  0.897, 0.910  0.619, 0.625
-==========  ============  ============  ============
+==========  =============  ==============  ==============  ====  ================
+Corner      Code 0 (us)    Code 19 (us)    Code 31 (us)    Code  Trimmed tau (us)
+==========  =============  ==============  ==============  ====  ================
+tt          1.547          0.997           0.664           19    1.003, 0.992
+ss_cold     2.060          1.301           0.833           27    0.994, 0.980
+ff_hot      1.098          0.749           0.542           5     1.010, 1.001
+==========  =============  ==============  ==============  ====  ================
 
-Code 22 reproduces the untrimmed OTA within 0.4% at every corner, and 1.0 us lies inside the span at each corner.
-
-Trim search
------------
-
-The ``trim`` bench of the neuron runs the neuron's ``leak`` circuit with the resistors' temperature coefficient put back at the corner's temperature. It simulates codes 0 and 31, draws a straight line through them (each code takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code), and then simulates the predicted code and its two neighbours. It prints the code whose mean of rising and falling tau lies nearest 1.0 us. In the CI run on a fresh clone of e1868c1, every block extracted:
-
-==========  ==============  ===============  ====  ================
-Corner      tau at code 0   tau at code 31   Code  Trimmed tau (us)
-==========  ==============  ===============  ====  ================
-tt          1.541           0.778            22    0.989, 1.000
-ss_cold     2.053           0.994            31    1.001, 0.987
-ff_hot      1.094           0.612            6     1.003, 0.994
-==========  ==============  ===============  ====  ================
-
-Every corner meets the project's row of 0.95 to 1.05 us. ss_cold needs the top code, so the trim has no range left there for mismatch; the drawn membrane's extraction (2.10 pF at tt against the MIM model's 2.0 pF) moves every corner about 5% slower than the block bench above.
+ss_cold now picks code 27 and leaves four codes of range above it. Over 30 mismatch draws at each corner (``make trim``, record ``doc/trim_spread.txt``) every trimmed draw lies within 0.95 to 1.05 us, rising and falling, with codes 18 to 20 at tt, 26 to 28 at ss_cold and 4 to 7 at ff_hot.
 
 Switch gates on the source nodes
 --------------------------------
 
-An on switch puts 0.75 fF of gate capacitance on its two ladder nodes and an off one 0.25 fF (ngspice, 0.5/0.15 with its source at 0.35 V, tt). At code 22 that is 2.7 fF a side and 5.5 fF in all, and at code 31 it is 3.7 fF a side.
+An on switch puts 0.75 fF of gate capacitance on its two ladder nodes and an off one 0.25 fF (ngspice, 0.5/0.15 with its source at 0.35 V, tt). At code 19, with three bits on as at the old code 22, that is 2.7 fF a side and 5.5 fF in all, and at code 31 it is 3.7 fF a side.
 
 Offset
 ------
 
-The ``tau`` deck at code 22 with offset_mv printed, run for 30 mismatch samples on the extracted OTA at tt, gave -3.32 to 5.90 mV (mean 1.42 mV, sigma 2.00 mV, so -4.59 to 7.43 mV at 3 sigma). This deck loads the OTA with the bench's own bias and comparator input. The neuron's ``rest`` bench on the whole extracted neuron gave -4.99 to 7.41 mV at 3 sigma in the CI run on e1868c1, inside the 8 mV stretch row.
+The trimmed OTA's offset is the neuron's resting offset: -4.82 to 7.26 mV at 3 sigma over the 300 draws of ``make mc`` on commit 6f057c3 (record ``doc/rest_mc.txt``), and -4.20 to 6.33 mV over the 30 draws of ``rest`` in the CI run on commit dfff828.

@@ -21,14 +21,14 @@ leak_trim       out        5      code held, to the leak OTA's trim switches
 Operation
 ---------
 
-The register takes trim_data on every rising edge of clk at which trim_write is high, and holds its code while trim_write is low, whatever trim_data does. A strobe held high for several cycles loads a new code on each edge. While rst_n is low, leak_trim is the untrimmed code 22 and the strobe is ignored.
+The register takes trim_data on every rising edge of clk at which trim_write is high, and holds its code while trim_write is low, whatever trim_data does. A strobe held high for several cycles loads a new code on each edge. While rst_n is low, leak_trim is the untrimmed code 19 and the strobe is ignored.
 
 ===================  ==============  =========================================================
 Code                 leak_trim[4:0]  Meaning
 ===================  ==============  =========================================================
-22 (reset value)     10110           untrimmed resistance, at which every row is judged
+19 (reset value)     10011           untrimmed resistance, at which every row is judged
 0                    00000           R x 1.75, longest tau
-31                   11111           R x 0.69, shortest tau
+31                   11111           R x 0.526, shortest tau
 ===================  ==============  =========================================================
 
 A write on the first edge after reset is released is taken. Boot logic that comes out of reset together with the neuron can therefore raise trim_write while rst_n is still low, and the code lands on the first rising edge that sees rst_n high. The register has no read path in ``neuron_logic``.
@@ -36,13 +36,13 @@ A write on the first edge after reset is released is taken. Boot logic that come
 Writing a code
 --------------
 
-A tester changes trim_write and trim_data on the falling edge of clk, half a period (50 ns) from the edges that sample them. For example, to load code 31, the code that the ``trim`` bench picks at ss_cold:
+A tester changes trim_write and trim_data on the falling edge of clk, half a period (50 ns) from the edges that sample them. For example, to load code 27, the code that the ``trim`` bench picks at ss_cold:
 
-1. With rst_n high, drive trim_data to 11111 and raise trim_write on a falling edge.
-2. Lower trim_write on the next falling edge. leak_trim reads 31 from the rising edge in between.
+1. With rst_n high, drive trim_data to 11011 and raise trim_write on a falling edge.
+2. Lower trim_write on the next falling edge. leak_trim reads 27 from the rising edge in between.
 3. Leave trim_write low. trim_data is then free.
 
-A reset returns the neuron to code 22, so the code must be written again after every reset.
+A reset returns the neuron to code 19, so the code must be written again after every reset.
 
 Write timing
 ------------
