@@ -166,8 +166,8 @@ flow:
 # SIGNOFF_RUNS=no takes the sign-off runs that a CI run just left in build/signoff
 # instead of running them again, so that the datasheet and CI share their figures.
 # The commit is noted before the runs, since the datasheet names it.
-# signoff sim empties its run folder, so each corner's model run and trim
-# sweep is kept in build/datasheet before the next starts. The trim's spread
+# The three corners of the model bench, and then of the trim sweep, run side by
+# side in one signoff sim each, and their logs are kept in build/datasheet. The trim's spread
 # over mismatch is read from doc/trim_spread.txt, which make trim writes.
 datasheet: all
 	@mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; } > build/datasheet_commit.txt
@@ -175,14 +175,14 @@ datasheet: all
 	  for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
 	else echo "taking the sign-off runs already in build/signoff (SIGNOFF_RUNS=$(SIGNOFF_RUNS))"; fi
 	rm -rf build/datasheet
+	signoff sim -j 3 signoff/neuron.toml model --corner tt,ss_cold,ff_hot || exit 1
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/neuron.toml model --corner $$corner || exit 1; \
 	  mkdir -p build/datasheet/model_$$corner; \
 	  cp build/signoff/neuron.sim.model/spec/model/$$corner/command.log build/datasheet/model_$$corner.log || exit 1; \
 	  cp build/signoff/neuron.sim.model/spec/model/$$corner/model_parameters.txt build/datasheet/model_$$corner/ || exit 1; \
 	done
+	signoff sim -j 3 signoff/design/trim_sweep.toml sweep --corner tt,ss_cold,ff_hot || exit 1
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/design/trim_sweep.toml sweep --corner $$corner || exit 1; \
 	  cp build/signoff/trim_sweep.sim.sweep/spec/sweep/$$corner/command.log build/datasheet/trim_sweep_$$corner.log || exit 1; \
 	done
 	signoff sim signoff/neuron.toml power_up --corner tt || exit 1

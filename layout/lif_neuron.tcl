@@ -86,6 +86,11 @@ proc hwire {layer x0 x1 y {w 0.3}} {
 proc vwire {layer x y0 y1 {w 0.3}} {
     rect $layer [expr {$x - $w / 2.0}] [expr {min($y0, $y1) - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1) + $w / 2.0}]
 }
+# a vertical wire from y to the tile's edge at edge (0 or the top), ending exactly there
+proc edge_wire {layer x y edge {w 0.3}} {
+    set inner [expr {$edge > $y ? $y - $w / 2.0 : $y + $w / 2.0}]
+    rect $layer [expr {$x - $w / 2.0}] [expr {min($inner, $edge)}] [expr {$x + $w / 2.0}] [expr {max($inner, $edge)}]
+}
 # via stack from metal1 to metal3
 proc stack {x y {direction v}} {
     via $x $y $direction
@@ -319,19 +324,19 @@ pin vss metal1 0 0 $width 0.5
 
 # iref: the bias mirror's left edge metal2 straight down
 lassign [at bias_mirror 0.2 4.2] x y
-vwire metal2 $x 0 $y 0.3
+edge_wire metal2 $x $y 0 0.3
 pin iref metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $pin_depth
 
 # iin: the membrane's pin down to the bottom edge
 set x [pin_x membrane iin]
-vwire metal2 $x 0 $membrane_pin_y 0.26
+edge_wire metal2 $x $membrane_pin_y 0 0.26
 pin iin metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pin_depth
 
 # e_leak: the OTA's inp, stacked on its pin, east and down the right strip
 lassign [at leak_ota 47.5 20.2] x y
 via2 $x $y
 hwire metal3 $x $e_leak_x $y
-vwire metal3 $e_leak_x 0 $y
+edge_wire metal3 $e_leak_x $y 0
 pin e_leak metal3 [expr {$e_leak_x - 0.15}] 0 [expr {$e_leak_x + 0.15}] $pin_depth
 
 # v_thr: the comparator's inn at its right edge (the block being flipped), out east
@@ -340,7 +345,7 @@ lassign [at threshold_comparator -0.965 4.37] x y
 set up_x [expr {$x + 1.0}]
 rect metal1 [expr {$x - 0.5}] [expr {$y - 0.13}] [expr {$up_x + 0.2}] [expr {$y + 0.13}]
 stack $up_x $y h
-vwire metal3 $up_x $y $height
+edge_wire metal3 $up_x $y $height
 pin v_thr metal3 [expr {$up_x - 0.15}] [expr {$height - $pin_depth}] [expr {$up_x + 0.15}] $height
 
 # v_reset: via2 onto the one-shot's own v_reset metal2, a jog left, then up clear of its vmem line
@@ -349,26 +354,26 @@ lassign [at refractory_oneshot [expr {($x0 + $x1) / 2.0 - 1.57}] [expr {$y0 - 2.
 via2 $x $y
 set up_x [expr {$x - 1.8}]
 rect metal3 [expr {$up_x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-vwire metal3 $up_x $y $height 0.5
+edge_wire metal3 $up_x $y $height 0.5
 pin v_reset metal3 [expr {$up_x - 0.25}] [expr {$height - $pin_depth}] [expr {$up_x + 0.25}] $height
 
 # test_en: the membrane's pin down to the bottom edge
 set x [pin_x membrane test_en]
-vwire metal2 $x 0 $membrane_pin_y 0.26
+edge_wire metal2 $x $membrane_pin_y 0 0.26
 pin test_en metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pin_depth
 
 # spike: stacked on the one-shot's spike line, up to the top edge
 set x [expr {[pin_x refractory_oneshot spike] + 0.745}]
 set y [expr {[pin_y refractory_oneshot spike] - 4.765}]
 stack $x $y
-vwire metal3 $x $y $height 0.5
+edge_wire metal3 $x $y $height 0.5
 pin spike metal3 [expr {$x - 0.25}] [expr {$height - $pin_depth}] [expr {$x + 0.25}] $height
 
 # leak_trim: the OTA's metal3 pins (at its top, the block being upside down) straight up
 foreach bit {4 3 2 1 0} {
     set x [pin_x leak_ota trim\[$bit\]]
     set y [expr {$leak_top - 0.6}]
-    vwire metal3 $x $y $height
+    edge_wire metal3 $x $y $height
     pin leak_trim\[$bit\] metal3 [expr {$x - 0.15}] [expr {$height - $pin_depth}] [expr {$x + 0.15}] $height
 }
 
