@@ -146,7 +146,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Square ripple at ff_hot on the tile: 28.4 dB, 2.4 dB over the locked 26 dB. vmem had 4.95 fF to vdd, 5.37 fF to the leak OTA's mirror node and 1.40 fF to iin, most of it wiring inside the leak OTA and the membrane.
      - moderate
      - The shapes were found in each block's extraction and moved (note Layout, section vmem beside the rail), and the tile was redrawn around a channel that holds vmem alone. The tile's configuration holds the square at 29 dB or more as a goal. The PMOS cascode was not needed.
-     - ``ripple`` at three corners on the extracted tile in the CI run on commit dfff828: square 29.53, 29.60 and 29.19 dB and worst sine 32.02, 31.85 and 31.58 dB at tt, ss_cold and ff_hot, with c_par_ff of 35.2, 37.4 and 33.0 fF. On the tile's extraction vmem has 2.32 fF to vdd, 2.05 fF to the mirror node and 1.26 fF to iin.
+     - ``ripple`` at three corners on the extracted tile in the CI run on commit 6be5a61: square 29.53, 29.60 and 29.19 dB and worst sine 32.02, 31.85 and 31.58 dB at tt, ss_cold and ff_hot, with c_par_ff of 35.2, 37.4 and 33.0 fF. On the tile's extraction vmem has 2.32 fF to vdd, 2.05 fF to the mirror node and 1.26 fF to iin.
    * - V2
      - Trim at ss_cold. The search needed its top code on nominal devices, and ``make trim`` recorded tt alone.
      - moderate
@@ -161,17 +161,17 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
      - Bias mirror matching. The fingers that set ileak were inner fingers of separate devices with opposite current directions, and only the itest units were common-centroid.
      - minor
      - Every mirror finger is a single finger with its source on the same side. The four itest units are common-centroid about the reference unit, the two icomp units about the diode and ileak pair; the rest are interdigitated (note Layout).
-     - The bias mirror's configuration (DRC, LVS and ``bias``: ileak 0.501, 0.500 and 0.504 uA at tt, ss_cold and ff_hot) in the CI run on commit dfff828, and ``make mc`` as V3.
+     - The bias mirror's configuration (DRC, LVS and ``bias``: ileak 0.501, 0.500 and 0.504 uA at tt, ss_cold and ff_hot) in the CI run on commit 6be5a61, and ``make mc`` as V3.
    * - V5
      - Membrane input mirror. The diode's fingers owned both end diffusions and the dummies sat in diffusions of their own.
      - minor
      - The mirror is one diffusion of dummy, diode, copy, copy, diode, dummy; the dummies now share a diode's drain and are devices of the schematic, off with their gate on vdd (note Membrane redrawn under its MIM array).
-     - The membrane's configuration (LVS with the dummies, ``test`` and ``kick``) and the neuron's ``input_pin_headroom`` row in the CI run on commit dfff828.
+     - The membrane's configuration (LVS with the dummies, ``test`` and ``kick``) and the neuron's ``input_pin_headroom`` row in the CI run on commit 6be5a61.
    * - V6
      - Tile area: 15,766 um2 against the 7,500 um2 goal, with 37% of the tile empty.
      - moderate
      - The leak OTA (1,957 um2), the bias mirror (773 um2) and the membrane (1,253 um2, every transistor under its MIM array) were redrawn, and the tile placed in two columns either side of the vmem channel.
-     - The tile's area goal in the CI run on commit dfff828: 7,303 um2.
+     - The tile's area goal in the CI run on commit 6be5a61: 7,261 um2.
    * - V7
      - Power-up with no input: while VDD ramps from 0 V in 2 us, spike follows the rail for about 0.3 us, peaking at 0.94 V.
      - minor

@@ -46,3 +46,15 @@ The bias mirror is now placed by its own origin, the bottom of its vss rail,
 so that the rail lies on the tile's whatever the block draws below it. The
 unpatched tile is unchanged, and ``signoff run signoff/neuron.toml --only
 faults`` then caught all four faults of the neuron's configuration.
+
+Pins short of the box
+---------------------
+
+The tile of commit dfff828 passed DRC, LVS and signoff's LEF check, but the
+datasheet's pin map stopped on v_thr, which did not reach the edge of the LEF
+box. Every wire to an edge pin had been drawn with the wire helper, which
+extends a wire by half its width past both ends, so the metal3 lines to the
+top edge stood 0.15 to 0.25 um above the top rail and the metal2 and metal3
+lines to the bottom edge as far below it. Magic's box grew by 0.395 um and
+the tile's area figure with it (7,302.8 against 7,261.6 um2 as drawn). The
+wires to the edge pins now end exactly at the edge.

@@ -11,8 +11,7 @@ next stage). GDS, LEF and extracted netlists stay in ``build/``.
 Blocks
 ------
 
-Areas are the figures of ``signoff run signoff/lif_neuron.toml`` on commit
-c38b9d3.
+Areas are the figures of the CI run on a fresh clone of commit 6be5a61.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +82,7 @@ the whole width on metal1, so tiles abut in a row. The membrane's and the
 comparator's vdd reach the top rail by a strap at the left edge, the bias mirror's
 and the OTA's by a strap at the right edge. The OTA's vss, at its top, comes down
 a metal2 strap at the right edge. Every signal pin is on the top or bottom edge.
-The tile is 104.08 x 69.77 um (7,303 um2 in the same run, against 5,081 um2 for the
+The tile is 104.08 x 69.77 um (7,261 um2 in the same run, against 5,081 um2 for the
 five blocks' own boxes).
 
 vmem beside the rail

@@ -15,7 +15,7 @@ The ten switches sit in two rows beside the pair, p side below and n side above,
 Span and search
 ---------------
 
-The ``trim`` bench of the neuron runs the neuron's ``leak`` circuit with the resistors' temperature coefficient put back at the corner's temperature, because the kit's ngspice model drops it. It simulates codes 0 and 31 and the untrimmed code, draws a straight line through codes 0 and 31 (each code takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code), and then simulates the predicted code and its two neighbours. It prints the code whose mean of rising and falling tau lies nearest 1.0 us. On nominal devices in the CI run on commit dfff828, on the extracted tile:
+The ``trim`` bench of the neuron runs the neuron's ``leak`` circuit with the resistors' temperature coefficient put back at the corner's temperature, because the kit's ngspice model drops it. It simulates codes 0 and 31 and the untrimmed code, draws a straight line through codes 0 and 31 (each code takes the same resistance out of 1/Gm = 1/gm + n R, so tau is close to linear in the code), and then simulates the predicted code and its two neighbours. It prints the code whose mean of rising and falling tau lies nearest 1.0 us. On nominal devices in the CI run on commit 6be5a61, on the extracted tile:
 
 ==========  =============  ==============  ==============  ====  ================
 Corner      Code 0 (us)    Code 19 (us)    Code 31 (us)    Code  Trimmed tau (us)
@@ -35,4 +35,4 @@ An on switch puts 0.75 fF of gate capacitance on its two ladder nodes and an off
 Offset
 ------
 
-The trimmed OTA's offset is the neuron's resting offset: -4.82 to 7.26 mV at 3 sigma over the 300 draws of ``make mc`` on commit 6f057c3 (record ``doc/rest_mc.txt``), and -4.20 to 6.33 mV over the 30 draws of ``rest`` in the CI run on commit dfff828.
+The trimmed OTA's offset is the neuron's resting offset: -4.82 to 7.26 mV at 3 sigma over the 300 draws of ``make mc`` on commit 6f057c3 (record ``doc/rest_mc.txt``), and -4.20 to 6.33 mV over the 30 draws of ``rest`` in the CI run on commit 6be5a61.

@@ -25,7 +25,7 @@ The five blocks are drawn and placed as one tile, `lif_neuron`, of 104.08 x 69.7
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit dfff828 with an empty HOME, in which all seven configurations ended in SIGNOFF PASS in 14 min 57 s, unless a row names another run. Every bench runs at the untrimmed code 19, which `benches/references.spice` sets for all of them, except where a row names the trim. The last column says what was simulated: the extracted tile (the flat extraction of `lif_neuron`), the extracted leaves (each block's extraction joined by ideal nets), one block's extraction, the model, the RTL or the routed logic. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+Every figure below comes from `.ci/run` on a fresh clone of commit 6be5a61 with an empty HOME, in which all seven configurations ended in SIGNOFF PASS in 15 min 27 s, unless a row names another run. Every bench runs at the untrimmed code 19, which `benches/references.spice` sets for all of them, except where a row names the trim. The last column says what was simulated: the extracted tile (the flat extraction of `lif_neuron`), the extracted leaves (each block's extraction joined by ideal nets), one block's extraction, the model, the RTL or the routed logic. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Simulated on |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from `.ci/run` on a fresh clone of commit dfff828 with 
 | Test-mode count | `testmode` | 8 to 40 | 24 | 21 | 29 | extracted tile |
 | Supply current, rest and firing (uA) | `neuron` | 30 at tt | 11.0, 11.7 | 10.9, 11.3 | 11.4, 13.7 | extracted tile |
 | Leak loop phase margin, code 19 and 31 (deg) | `loop` | 60 or more | 84.4, 81.6 | 85.6, 83.0 | 83.0, 80.3 | extracted leaves |
-| Rate shift under 1 MHz ripple (%) | `ripple_rate` | within 1 (stretch) | -0.026 | 0.052 | -0.001 | extracted tile |
+| Rate shift under 1 MHz ripple (%) | `ripple_rate` | within 1 (stretch) | -0.025 | 0.052 | 0.001 | extracted tile |
 | Reset hold at the ripple trough, 4 uA (mV) | `reset_hold` | 20 (own row) | 0.8 | 18.2 | 0.5 | extracted tile |
 | Input pin at the ripple trough, 4 uA (V) | `reset_hold` | 0.4 or more (own row) | 1.00 | 0.71 | 1.33 | extracted tile |
 | Rest level before the input starts (mV) | `neuron` | 50 (own row) | 1.2 | -1.8 | 4.7 | extracted tile |
@@ -53,7 +53,7 @@ Every figure below comes from `.ci/run` on a fresh clone of commit dfff828 with 
 | Refractory period the model takes (us) | `model` | 0.3 to 0.8 (own row) | 0.573 | | | extracted leaves |
 | Logic bench failures, unknown outputs after reset | `logic`, `reset` | 0, 0 | 0, 0 | | | RTL and model |
 | Route violations, setup slack (slow), hold slack (fast) | `flow` | 0, 0 ns or more | 0, 96.1 ns, 0.164 ns | | | routed `neuron_logic` |
-| Tile area (um2) | `lif_neuron` | 7,500 (goal) | 7,303 | | | drawn tile |
+| Tile area (um2) | `lif_neuron` | 7,500 (goal) | 7,261 | | | drawn tile |
 | ileak of the bias mirror (uA) | `bias` | 0.475 to 0.525 | 0.501 | 0.500 | 0.504 | block |
 | Leak OTA alone, tau rising (us) | `tau` | 0.6 to 1.6 | 0.950 | 1.180 | 0.778 | block |
 | Membrane test current, and test kick (uA, mV) | `test`, `kick` | 1.8 to 2.2, 10 (own row) | 1.99 to 2.04, -0.34 | 1.93 to 1.97, -0.24 | 2.05 to 2.10, -0.56 | block |
