@@ -23,10 +23,13 @@ save v(vdd) v(spike) v(xneuron.vmem)
 tran 2n 8u
 
 meas tran spike_peak max v(spike) from=0 to=8u
-meas tran peak_time when v(spike)=spike_peak
+* the time of the peak is taken where spike first rises through 99.9% of it,
+* since a crossing at the maximum itself need not land on a time step
+let near_peak = 0.999 * spike_peak
+meas tran peak_time when v(spike)=$&near_peak rise=1 from=100n
 meas tran rise_time when v(spike)=0.1 rise=1 from=100n
 meas tran fall_time when v(spike)=0.1 fall=last from=100n
-meas tran rail_at_peak find v(vdd) when v(spike)=spike_peak
+meas tran rail_at_peak find v(vdd) at=$&peak_time
 meas tran spike_late max v(spike) from=4u to=8u
 meas tran vmem_late avg v(xneuron.vmem) from=7u to=8u
 let spike_from_us = (rise_time - 1e-7) * 1e6
