@@ -60,7 +60,7 @@ Every figure below comes from `.ci/run` on a fresh clone of commit 6be5a61 with 
 | Comparator delay (ns) | `delay` | 30 or less | 18.07 | 19.27 | 16.44 | block |
 | One-shot refractory period (us) | `oneshot` | 0.3 to 0.8 | 0.555 | 0.662 | 0.455 | block |
 
-The square wave, which is what the spike-routing logic does to the rail, keeps 3.19 dB or more over the locked row now that the wiring beside vmem inside the blocks has moved (note Layout). The resting offset's stretch row, missed on the first tile, is met on the redrawn one with the same seeds, which now draw other devices; the 300 draws of `make mc` are the better estimate. Five planted faults are caught in CI (regular-VT input mirror, four-unit irefr, short sequencer window, trim register reset to mid-scale, missing comparator via). `signoff/pending` lists only the synaptic input of the next release, not built. The datasheet was written by `make datasheet SIGNOFF_RUNS=no` from the same CI run.
+The square wave, which is what the spike-routing logic does to the rail, keeps 3.19 dB or more over the locked row now that the wiring beside vmem inside the blocks has moved (note Layout). The resting offset's stretch row, missed on the first tile, is met on the redrawn one with the same seeds, which now draw other devices; the 300 draws of `make mc` are the better estimate. Five planted faults are caught in CI (regular-VT input mirror, four-unit irefr, short sequencer window, trim register reset to mid-scale, missing comparator via). `signoff/pending` lists only the synaptic input of the next release, not built. The datasheet was written by `make datasheet SIGNOFF_RUNS=no` from the same CI run, with its power-up bench run again on 2f7e0b6 after a fix to its peak measure.
 
 ## Sign-off
 
