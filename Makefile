@@ -122,7 +122,6 @@ mc: all
 # to 1.05 us fails the target; every corner is run whatever the one before it gave.
 # The record's own file is left out of the count of changed files, since the
 # corners before have just written it.
-SIGNOFF_RUNS ?= yes
 TRIM_SAMPLES := 30
 TRIM_CORES ?= 2
 TRIM_CORNER ?= tt ss_cold ff_hot
@@ -169,6 +168,8 @@ flow:
 # The three corners of the model bench, and then of the trim sweep, run side by
 # side in one signoff sim each, and their logs are kept in build/datasheet. The trim's spread
 # over mismatch is read from doc/trim_spread.txt, which make trim writes.
+SIGNOFF_RUNS ?= yes
+
 datasheet: all
 	@mkdir -p build && { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | wc -l; } > build/datasheet_commit.txt
 	@if [ "$(SIGNOFF_RUNS)" = yes ]; then \
@@ -194,9 +195,7 @@ test:
 
 # What CI calls
 check: test all
-	@if [ "$(SIGNOFF_RUNS)" = yes ]; then \
-	  for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done; \
-	else echo "taking the sign-off runs already in build/signoff (SIGNOFF_RUNS=$(SIGNOFF_RUNS))"; fi
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
