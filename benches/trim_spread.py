@@ -219,8 +219,8 @@ def read_record(text):
     return header, draws
 
 
-def read_sections(text):
-    """Each corner's header and draws from a record of one or more corners, by corner."""
+def split_sections(text):
+    """Each corner's count of draws and its lines, from its title to the next title, by corner."""
     sections, current = {}, None
     for line in text.splitlines():
         match = TITLE.match(line)
@@ -228,16 +228,20 @@ def read_sections(text):
             corner = match.group(1)
             if corner in sections:
                 raise ValueError(f"the record holds {corner} twice")
-            sections[corner] = [int(match.group(2)), [line]]
-            current = sections[corner]
+            current = sections[corner] = (int(match.group(2)), [line])
         elif current is None:
             raise ValueError(f"the record starts with {line!r}, not a corner's title")
         else:
             current[1].append(line)
     if not sections:
         raise ValueError("the record holds no corner")
+    return sections
+
+
+def read_sections(text):
+    """Each corner's header and draws from a record of one or more corners, by corner."""
     result = {}
-    for corner, (count, lines) in sections.items():
+    for corner, (count, lines) in split_sections(text).items():
         header, draws = read_record("\n".join(lines))
         if len(draws) != count:
             raise ValueError(f"{corner}: the title gives {count} draws and the table {len(draws)}")
@@ -254,10 +258,9 @@ def record_with_section(old_text, corner, section):
     texts = {}
     if old_text is not None and old_text.strip():
         read_sections(old_text)
-        for block in re.split(r"\n(?=Leak trim over mismatch at )", old_text.strip("\n")):
-            texts[TITLE.match(block.splitlines()[0]).group(1)] = block.rstrip("\n") + "\n"
+        texts = {name: "\n".join(lines) for name, (_, lines) in split_sections(old_text).items()}
     texts[corner] = section
-    return "\n\n".join(texts[name].rstrip("\n") for name in sorted(texts, key=corner_key)) + "\n"
+    return "\n\n".join(texts[name].strip("\n") for name in sorted(texts, key=corner_key)) + "\n"
 
 
 def run_header(notes):
