@@ -245,6 +245,19 @@ set icomp_rise [expr {$irefr_rise + 1.0}]
 set irefr_down [expr {$x_channel + 1.95}]
 set icomp_down [expr {$x_channel + 1.3}]
 
+# metal3 down the channel from y to the bottom track at low_y, west along it and up
+# the free zone at rise_x to gap_y, then metal2 east under the one-shot to to_x and
+# metal3 up or down to to_y
+proc round_the_bottom {down_x y low_y rise_x gap_y to_x to_y} {
+    vwire metal3 $down_x $y $low_y
+    hwire metal3 $down_x $rise_x $low_y
+    vwire metal3 $rise_x $low_y $gap_y
+    via2 $rise_x $gap_y
+    hwire metal2 $rise_x $to_x $gap_y
+    via2 $to_x $gap_y
+    vwire metal3 $to_x $gap_y $to_y
+}
+
 # itest: via2 onto the bias mirror's own metal2, west along the bottom to the membrane's pin
 lassign [at bias_mirror 1.6 1.35] x y
 via2 $x $y
@@ -259,16 +272,9 @@ via2 [pin_x membrane itest] $itest_y
 lassign [at bias_mirror 0 5.22] x y
 rect metal1 [expr {$irefr_down - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 stack $irefr_down $y
-vwire metal3 $irefr_down $y $irefr_y
-hwire metal3 $irefr_down $irefr_rise $irefr_y
-set irefr_gap_y [expr {$comparator_top + 1.2}]
-vwire metal3 $irefr_rise $irefr_y $irefr_gap_y
-via2 $irefr_rise $irefr_gap_y
 set to_x [pin_x refractory_oneshot ibias]
 set to_y [pin_y refractory_oneshot ibias]
-hwire metal2 $irefr_rise $to_x $irefr_gap_y
-via2 $to_x $irefr_gap_y
-vwire metal3 $to_x $irefr_gap_y $to_y
+round_the_bottom $irefr_down $y $irefr_y $irefr_rise [expr {$comparator_top + 1.2}] $to_x $to_y
 stack $to_x $to_y h
 
 # icomp: up from the bias mirror's top edge into the gap, west to the channel, down,
@@ -279,15 +285,8 @@ set gap_wire_y [expr {$bias_top + 0.8}]
 vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.26
 hwire metal2 $x $icomp_down $gap_wire_y
 via2 $icomp_down $gap_wire_y
-vwire metal3 $icomp_down $gap_wire_y $icomp_y
-hwire metal3 $icomp_down $icomp_rise $icomp_y
-set icomp_gap_y [expr {$comparator_top + 0.5}]
-vwire metal3 $icomp_rise $icomp_y $icomp_gap_y
-via2 $icomp_rise $icomp_gap_y
 lassign [at threshold_comparator 18.615 2.4] to_x to_y
-hwire metal2 $icomp_rise $to_x $icomp_gap_y
-via2 $to_x $icomp_gap_y
-vwire metal3 $to_x $icomp_gap_y $to_y
+round_the_bottom $icomp_down $gap_wire_y $icomp_y $icomp_rise [expr {$comparator_top + 0.5}] $to_x $to_y
 stack $to_x $to_y
 
 # ileak: up from the bias mirror's top edge into the gap, east to the right strip, up
