@@ -6,6 +6,14 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# wires along x at y, or along y at x, reaching half their width past both ends
+proc hwire {layer x0 x1 y {half 0.14}} {
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+proc vwire {layer x y0 y1 {half 0.14}} {
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
 # via1 with its metal stretched along the wire: v (vertical), h, or square pads of 0.33
 proc via {x y {direction v}} {
     switch -- $direction {

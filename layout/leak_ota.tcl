@@ -35,14 +35,6 @@ proc hop {x y} {
     via2 $x $y
 }
 
-proc hwire {layer x0 x1 y {half 0.14}} {
-    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {half 0.14}} {
-    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
 # Floor plan
 # The substrate ring runs round the array, the pair and the switches; the load's n-well
 # with its own ring sits on top of it.

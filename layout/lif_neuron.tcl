@@ -79,17 +79,10 @@ proc pin_at {block label} {
 proc pin_x {block label} {lindex [pin_at $block $label] 0}
 proc pin_y {block label} {lindex [pin_at $block $label] 1}
 
-# wires of width w along x at y, or along y at x
-proc hwire {layer x0 x1 y {w 0.3}} {
-    rect $layer [expr {min($x0, $x1) - $w / 2.0}] [expr {$y - $w / 2.0}] [expr {max($x0, $x1) + $w / 2.0}] [expr {$y + $w / 2.0}]
-}
-proc vwire {layer x y0 y1 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($y0, $y1) - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1) + $w / 2.0}]
-}
 # a vertical wire from y to the tile's edge at edge (0 or the top), ending exactly there
-proc edge_wire {layer x y edge {w 0.3}} {
-    set inner [expr {$edge > $y ? $y - $w / 2.0 : $y + $w / 2.0}]
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($inner, $edge)}] [expr {$x + $w / 2.0}] [expr {max($inner, $edge)}]
+proc edge_wire {layer x y edge half} {
+    set inner [expr {$edge > $y ? $y - $half : $y + $half}]
+    rect $layer [expr {$x - $half}] [expr {min($inner, $edge)}] [expr {$x + $half}] [expr {max($inner, $edge)}]
 }
 # via stack from metal1 to metal3
 proc stack {x y {direction v}} {
@@ -184,7 +177,7 @@ rect metal1 $vdd_left0 $vdd_bar_y0 [expr {max($pad_x0, $pad_x1)}] $vdd_bar_y1
 # the bottom rail to the one-shot's vss rail, taking the membrane's vss (its top side)
 # and through it the comparator's
 set vss_left [expr {$left_strip + 3.6}]
-vwire metal2 $vss_left 0.6 [expr {$oneshot_y + 0.4}] 0.6
+vwire metal2 $vss_left 0.6 [expr {$oneshot_y + 0.4}] 0.3
 via $vss_left 0.6 square
 via $vss_left [expr {$oneshot_y + 0.4}] square
 lassign [at membrane 0 34.3] x y
@@ -208,7 +201,7 @@ rect metal1 $vdd_strap_x0 [expr {$bias_top + 0.5}] $vdd_strap_x1 $height
 lassign [at leak_ota 47.835 -0.855] x y
 rect metal1 [expr {$x - 0.3}] $y [expr {$vss_strap_x + 0.3}] [expr {$y + 0.29}]
 via $vss_strap_x [expr {$y + 0.145}] h
-vwire metal2 $vss_strap_x 0.6 [expr {$y + 0.145}] 0.5
+vwire metal2 $vss_strap_x 0.6 [expr {$y + 0.145}] 0.25
 via $vss_strap_x 0.6 square
 
 # vmem
@@ -216,9 +209,9 @@ via $vss_strap_x 0.6 square
 set trunk_w 0.4
 set out_y [pin_y leak_ota out]
 set oneshot_vmem_y [pin_y refractory_oneshot vmem]
-vwire metal2 $trunk $out_y $oneshot_vmem_y $trunk_w
+vwire metal2 $trunk $out_y $oneshot_vmem_y [expr {$trunk_w / 2.0}]
 foreach {block label} {membrane vmem refractory_oneshot vmem} {
-    hwire metal2 $trunk [pin_x $block $label] [pin_y $block $label] $trunk_w
+    hwire metal2 $trunk [pin_x $block $label] [pin_y $block $label] [expr {$trunk_w / 2.0}]
 }
 # the OTA's pins are 0.28 and 0.26 tall, with its own out track just inside them
 foreach {label y0 y1} {out 19.86 20.14 inn 14.72 14.98} {
@@ -230,8 +223,8 @@ foreach {label y0 y1} {out 19.86 20.14 inn 14.72 14.98} {
 # comparator inp: along the corridor, then up to the pin at the block's bottom edge
 set stub_y [expr {$membrane_top + $corridor / 2.0}]
 set inp_x [pin_x threshold_comparator inp]
-hwire metal2 $trunk $inp_x $stub_y $trunk_w
-vwire metal2 $inp_x $stub_y [expr {$comparator_y + 0.3}] 0.26
+hwire metal2 $trunk $inp_x $stub_y [expr {$trunk_w / 2.0}]
+vwire metal2 $inp_x $stub_y [expr {$comparator_y + 0.3}] 0.13
 
 # Bias currents
 # They leave the bias mirror's left edge and top edge and cross the channel below the
@@ -249,22 +242,22 @@ set icomp_down [expr {$x_channel + 1.3}]
 # the free zone at rise_x to gap_y, then metal2 east under the one-shot to to_x and
 # metal3 up or down to to_y
 proc round_the_bottom {down_x y low_y rise_x gap_y to_x to_y} {
-    vwire metal3 $down_x $y $low_y
-    hwire metal3 $down_x $rise_x $low_y
-    vwire metal3 $rise_x $low_y $gap_y
+    vwire metal3 $down_x $y $low_y 0.15
+    hwire metal3 $down_x $rise_x $low_y 0.15
+    vwire metal3 $rise_x $low_y $gap_y 0.15
     via2 $rise_x $gap_y
-    hwire metal2 $rise_x $to_x $gap_y
+    hwire metal2 $rise_x $to_x $gap_y 0.15
     via2 $to_x $gap_y
-    vwire metal3 $to_x $gap_y $to_y
+    vwire metal3 $to_x $gap_y $to_y 0.15
 }
 
 # itest: via2 onto the bias mirror's own metal2, west along the bottom to the membrane's pin
 lassign [at bias_mirror 1.6 1.35] x y
 via2 $x $y
-vwire metal3 $x $y $itest_y 0.4
-hwire metal3 $x [pin_x membrane itest] $itest_y 0.4
+vwire metal3 $x $y $itest_y 0.2
+hwire metal3 $x [pin_x membrane itest] $itest_y 0.2
 set membrane_pin_y [expr {$membrane_y + 0.25}]
-vwire metal2 [pin_x membrane itest] $itest_y $membrane_pin_y 0.26
+vwire metal2 [pin_x membrane itest] $itest_y $membrane_pin_y 0.13
 via2 [pin_x membrane itest] $itest_y
 
 # irefr: metal1 out of the bias mirror's left edge into the channel, down, west, up
@@ -282,8 +275,8 @@ stack $to_x $to_y h
 # into the comparator onto its ibias strip
 lassign [at bias_mirror 16.765 16.4] x y
 set gap_wire_y [expr {$bias_top + 0.8}]
-vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.26
-hwire metal2 $x $icomp_down $gap_wire_y
+vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.13
+hwire metal2 $x $icomp_down $gap_wire_y 0.15
 via2 $icomp_down $gap_wire_y
 lassign [at threshold_comparator 18.615 2.4] to_x to_y
 round_the_bottom $icomp_down $gap_wire_y $icomp_y $icomp_rise [expr {$comparator_top + 0.5}] $to_x $to_y
@@ -292,12 +285,12 @@ stack $to_x $to_y
 # ileak: up from the bias mirror's top edge into the gap, east to the right strip, up
 # to the OTA's ibias at its right edge
 lassign [at bias_mirror 26.435 16.4] x y
-vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.26
-hwire metal2 $x $ileak_x $gap_wire_y
+vwire metal2 $x [expr {$y - 0.3}] $gap_wire_y 0.13
+hwire metal2 $x $ileak_x $gap_wire_y 0.15
 via2 $ileak_x $gap_wire_y
 lassign [at leak_ota 47.72 1.72] to_x to_y
-vwire metal3 $ileak_x $gap_wire_y $to_y
-hwire metal3 $ileak_x $to_x $to_y
+vwire metal3 $ileak_x $gap_wire_y $to_y 0.15
+hwire metal3 $ileak_x $to_x $to_y 0.15
 stack $to_x $to_y h
 
 # fire: comparator's out (its left edge, the block being flipped) up to the one-shot's fire
@@ -308,11 +301,11 @@ stack $from_x $y
 set to_x [expr {[pin_x refractory_oneshot fire] - 1.35}]
 set to_y [pin_y refractory_oneshot fire]
 stack $to_x $to_y h
-vwire metal3 $from_x $y $to_y
+vwire metal3 $from_x $y $to_y 0.15
 via3 $from_x $to_y
 via3 $to_x $to_y
 rect metal3 [expr {$to_x - 0.3}] [expr {$to_y - 0.3}] [expr {$to_x + 0.3}] [expr {$to_y + 0.3}]
-hwire metal4 $from_x $to_x $to_y 0.6
+hwire metal4 $from_x $to_x $to_y 0.3
 
 # Tile pins
 # Signals leave on the top and bottom edges only, so that abutting tiles touch
@@ -323,19 +316,19 @@ pin vss metal1 0 0 $width 0.5
 
 # iref: the bias mirror's left edge metal2 straight down
 lassign [at bias_mirror 0.2 4.2] x y
-edge_wire metal2 $x $y 0 0.3
+edge_wire metal2 $x $y 0 0.15
 pin iref metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $pin_depth
 
 # iin: the membrane's pin down to the bottom edge
 set x [pin_x membrane iin]
-edge_wire metal2 $x $membrane_pin_y 0 0.26
+edge_wire metal2 $x $membrane_pin_y 0 0.13
 pin iin metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pin_depth
 
 # e_leak: the OTA's inp, stacked on its pin, east and down the right strip
 lassign [at leak_ota 47.5 20.2] x y
 via2 $x $y
-hwire metal3 $x $e_leak_x $y
-edge_wire metal3 $e_leak_x $y 0
+hwire metal3 $x $e_leak_x $y 0.15
+edge_wire metal3 $e_leak_x $y 0 0.15
 pin e_leak metal3 [expr {$e_leak_x - 0.15}] 0 [expr {$e_leak_x + 0.15}] $pin_depth
 
 # v_thr: the comparator's inn at its right edge (the block being flipped), out east
@@ -344,7 +337,7 @@ lassign [at threshold_comparator -0.965 4.37] x y
 set up_x [expr {$x + 1.0}]
 rect metal1 [expr {$x - 0.5}] [expr {$y - 0.13}] [expr {$up_x + 0.2}] [expr {$y + 0.13}]
 stack $up_x $y h
-edge_wire metal3 $up_x $y $height
+edge_wire metal3 $up_x $y $height 0.15
 pin v_thr metal3 [expr {$up_x - 0.15}] [expr {$height - $pin_depth}] [expr {$up_x + 0.15}] $height
 
 # v_reset: via2 onto the one-shot's own v_reset metal2, a jog left, then up clear of its vmem line
@@ -353,26 +346,26 @@ lassign [at refractory_oneshot [expr {($x0 + $x1) / 2.0 - 1.57}] [expr {$y0 - 2.
 via2 $x $y
 set up_x [expr {$x - 1.8}]
 rect metal3 [expr {$up_x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
-edge_wire metal3 $up_x $y $height 0.5
+edge_wire metal3 $up_x $y $height 0.25
 pin v_reset metal3 [expr {$up_x - 0.25}] [expr {$height - $pin_depth}] [expr {$up_x + 0.25}] $height
 
 # test_en: the membrane's pin down to the bottom edge
 set x [pin_x membrane test_en]
-edge_wire metal2 $x $membrane_pin_y 0 0.26
+edge_wire metal2 $x $membrane_pin_y 0 0.13
 pin test_en metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $pin_depth
 
 # spike: stacked on the one-shot's spike line, up to the top edge
 set x [expr {[pin_x refractory_oneshot spike] + 0.745}]
 set y [expr {[pin_y refractory_oneshot spike] - 4.765}]
 stack $x $y
-edge_wire metal3 $x $y $height 0.5
+edge_wire metal3 $x $y $height 0.25
 pin spike metal3 [expr {$x - 0.25}] [expr {$height - $pin_depth}] [expr {$x + 0.25}] $height
 
 # leak_trim: the OTA's metal3 pins (at its top, the block being upside down) straight up
 foreach bit {4 3 2 1 0} {
     set x [pin_x leak_ota trim\[$bit\]]
     set y [expr {$leak_top - 0.6}]
-    edge_wire metal3 $x $y $height
+    edge_wire metal3 $x $y $height 0.15
     pin leak_trim\[$bit\] metal3 [expr {$x - 0.15}] [expr {$height - $pin_depth}] [expr {$x + 0.15}] $height
 }
 
