@@ -91,7 +91,10 @@ vmem beside the rail
 The design review's fourth round found, on the extracted tile of commit 2f08925,
 4.95 fF from vmem to vdd, 5.37 fF to the leak OTA's mirror node and 1.40 fF to iin,
 most of it inside the blocks. The shapes that gave them were found in each
-block's own extraction, where every coupling capacitor names its two nets:
+block's own extraction (``signoff extract``), where every coupling capacitor
+names its two nets. The figures below are from the blocks' extractions before
+the redraw (commit a6d642e) and after it (commit f8faebc for the leak OTA,
+before its trim lengths changed, and 4f81994 for the membrane):
 
 * In the leak OTA, the load's drain strips carried li over their whole 10 um,
   0.06 um from the mirror gates on both sides, and the out risers crossed the
