@@ -175,7 +175,7 @@ The plan of allquietneuron was reviewed before design by working concrete cases 
    * - V7
      - Power-up with no input: while VDD ramps from 0 V in 2 us, spike follows the rail for about 0.3 us, peaking at 0.94 V.
      - minor
-     - The datasheet states that spike is valid only once VDD is up, which the sequencer's reset already covers.
+     - The datasheet gives the figures with iref at 0.5 uA before the ramp, and states that logic must take spike as valid only once it has been low with the rail up, which the sequencer's reset does not ensure.
      - The ``power_up`` bench of the neuron's configuration, run by ``make datasheet`` (run "power up" in the datasheet): spike from 0.59 to 1.03 us after the ramp starts, peaking at 0.94 V.
    * - V8
      - Synaptic input idle at ff, 85 C and 1.62 V: a bank held at e_exc leaks into vmem through a low-VT gate.

@@ -67,17 +67,17 @@ Verification
 .. list-table::
    :header-rows: 1
 
-   * - Run (commit f1013b1)
+   * - Run (``.ci/run`` on a fresh clone of commit 6be5a61, the run that the README quotes)
      - What it covers
      - Result
    * - ``signoff sim signoff/neuron.toml logic``
-     - reset to 22, writes that set and clear every bit, back-to-back writes, hold with trim_data stepped through all 32 codes, reset with the strobe high, a write on the first edge out of reset, and leak_trim against a reference on every cycle of the sequencer's cases
+     - reset to 19, writes that set and clear every bit, back-to-back writes, hold with trim_data stepped through all 32 codes, reset with the strobe high, a write on the first edge out of reset, and leak_trim against a reference on every cycle of the sequencer's cases
      - failures = 0
    * - ``signoff sim signoff/neuron.toml reset``
-     - from unknown state, with the strobe and data unknown during reset, no output bit unknown and leak_trim equal to 22 in and after reset
+     - from unknown state, with the strobe and data unknown during reset, no output bit unknown and leak_trim equal to 19 in and after reset
      - unknown_outputs = 0
    * - ``signoff sim signoff/neuron.toml flow``
      - the register routed with the sequencer, timed at slow and fast
-     - 0 route violations, 96.13 ns setup slack, 0.163 ns hold slack
+     - 0 route violations, 96.1 ns setup slack, 0.164 ns hold slack
 
 The reset test stops without its figure if leak_trim holds any other known code, because that is a wrong value rather than an unknown one. The planted fault ``tests/faults/trim_register_reset_code.patch`` resets the register to the mid-scale code 16. On a copy of commit f1013b1 with the patch applied, ``sh tb/run.sh logic`` printed failures = 24 and ``sh tb/run.sh reset`` stopped on leak_trim at 16.

@@ -19,10 +19,12 @@ def test_figures_are_read_from_the_run_log():
     assert figures["spike_gone_at_us"] == pytest.approx(1.0303)
 
 
-def test_section_says_spike_is_valid_once_the_rail_is_up():
+def test_section_states_the_iref_condition_and_when_spike_is_valid():
     text = datasheet.power_up_section(datasheet.power_up(CASES / "power_up_run.log"))
     assert text.startswith("## Power-up")
-    assert "valid only once vdd is up" in text
+    assert "iref is already at 0.5 uA when the ramp starts" in text
+    assert "valid only once it has been low with the rail up" in text
+    assert "already does" not in text
     assert "from 0.62 us to 1.03 us" in text and "peaking at 0.93 V" in text
     assert 'run "power up"' in text
 

@@ -79,7 +79,7 @@ The counts on the transistors with the sequencer in ngspice were 24 at tt, 21 at
 
 ## Power-up
 
-spike is valid only once vdd is up. While vdd ramps from 0 V to 1.8 V in 2 us with no input, spike follows the rail from 0.59 us to 1.03 us after the ramp starts, peaking at 0.94 V with the rail at 0.92 V, because the one-shot's timing capacitor starts empty. After the ramp spike stays below 1 mV and vmem rests at 0.894 V (run "power up", `signoff sim signoff/neuron.toml power_up --corner tt`, on the extracted tile). The spike-routing logic must ignore spike until its own reset is released after the rail is up, which the test sequencer's reset already does.
+While vdd ramps from 0 V to 1.8 V in 2 us with no input, and iref is already at 0.5 uA when the ramp starts, spike follows the rail from 0.59 us to 1.03 us after the ramp starts, peaking at 0.94 V with the rail at 0.92 V, because the one-shot's timing capacitor starts empty. From 3.9 us after the ramp starts spike stays below 1 mV and vmem rests at 0.894 V (run "power up", `signoff sim signoff/neuron.toml power_up --corner tt`, on the extracted tile). With iref rising together with vdd, spike can rise to the full rail and still be high after the ramp has ended; the project has no bench of that case, so no figure is given. Logic that takes spike must therefore treat it as valid only once it has been low with the rail up. A test-mode window opened on the first clock after reset can count a spike that was still high when rst_n was released, because the test sequencer's spike synchroniser comes out of reset low and so takes that spike for a rising edge.
 
 ## Leak trim
 
